@@ -38,7 +38,7 @@ vcmx vcmx 0 pwl(0 0 1u 0.9)
 vicm vcmx vcmm 0
 rcm vcmm vcm 100
 * vcm's on-chip decoupling at the top level (19.5 pF)
-xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15 mf=15
 xb en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd 0 bias
 * the OTAs' bias lines carry their decoupling in the cell; the three OTAs' gates are not needed here
 

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 100
 * the macro decouples vcm on chip (19.5 pF, as in the top level)
-xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15 mf=15
 ven en_src 0 {vdd}
 ren en_src en 200
 

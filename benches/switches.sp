@@ -43,7 +43,7 @@ xl9 smp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 .subckt sw_leg lev oth vdd vss ph1 ph1b ph2 ph2b i=2u
 * prefilter: 1 kohm res_high_po (as in the prefilter cell) and 26 pF (10 x 25.35 um MIM squares)
 xr lev vi vss sky130_fd_pr__res_high_po w=1.41 l=3.14
-xcp vi vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10
+xcp vi vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10 mf=10
 xb vi vo ph1 ph1b vdd vss bootsw
 * sampling capacitor, 1 pF; during ph2 the integrator drives its input plate elsewhere: here to the other end
 * of the range (the worst step the switch sees when it closes), through a tgate

@@ -163,7 +163,7 @@ xac tcmi rcmi gc vbp en enb vdd vss bias_amp
 * gate line: dominant pole of the loop; holds gc against the followers' Cgs (~0.1 pF, 6%)
 xdgc gc vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * vcmi decoupling 3.3 pF: the plates (8 pF in ph1) add to it; more would only slow the recovery
-xdcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27 mult=2 m=2
+xdcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27 m=2 mf=2
 * ---- vtrimn buffer: the same super source follower without the parallel follower (it only sinks: the trim
 * DAC's plates bring charge from vtrimp, 0.27 pC an edge, 5 uA on average); Ib 3 units, sinks up to 4 Ib;
 * replica 1/3 (xn*r) held at the tap ttn by its loop amplifier

@@ -30,9 +30,9 @@ xota gp gn v1p v1n cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb v1p v1n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * --- C7: integrating capacitors, outn -> inp and outp -> inn (negative feedback); bottom plate on the output
-xc7a sump v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26
+xc7a sump v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc7at sump v1n sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
-xc7b sumn v1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26
+xc7b sumn v1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc7bt sumn v1p sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
 
 * --- cal gating: C4's input switch runs on g1 = ph1 and not cal; its vcm switch on c1 = ph1 and cal
@@ -43,13 +43,13 @@ xnc1 ph1b calb c1 vdd vss integ1_nor2
 xic1 c1 c1b vdd vss integ1_inv
 
 * --- C4: input branch, samples on ph1, dumps on ph2 (inp side samples vinn, inn side samples vinp)
-xc4a r4a l4a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc4a r4a l4a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs4a_in vinn l4a g1 g1b vdd vss bootsw
 xs4a_cal vcm l4a c1 c1b vdd vss tgate
 xs4a_dump vcm l4a ph2 ph2b vdd vss tgate
 xs4a_rst r4a vcmi ph1e vss nsw
 xs4a_sum r4a sump ph2e vss nsw
-xc4b r4b l4b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc4b r4b l4b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs4b_in vinp l4b g1 g1b vdd vss bootsw
 xs4b_cal vcm l4b c1 c1b vdd vss tgate
 xs4b_dump vcm l4b ph2 ph2b vdd vss tgate
@@ -57,24 +57,24 @@ xs4b_rst r4b vcmi ph1e vss nsw
 xs4b_sum r4b sumn ph2e vss nsw
 
 * --- C5: damping from V1, non-delayed on ph2 (inp side sees v1n)
-xc5a r5a l5a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc5a r5a l5a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs5a_sig v1n l5a ph2 ph2b vdd vss tgate
 xs5a_cm vcm l5a ph1 ph1b vdd vss tgate
 xs5a_sum r5a sump ph2e vss nsw
 xs5a_rst r5a vcmi ph1e vss nsw
-xc5b r5b l5b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc5b r5b l5b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs5b_sig v1p l5b ph2 ph2b vdd vss tgate
 xs5b_cm vcm l5b ph1 ph1b vdd vss tgate
 xs5b_sum r5b sumn ph2e vss nsw
 xs5b_rst r5b vcmi ph1e vss nsw
 
 * --- C6: from V2, non-delayed on ph2 (inp side sees v2n)
-xc6a r6a l6a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc6a r6a l6a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs6a_sig v2n l6a ph2 ph2b vdd vss tgate
 xs6a_cm vcm l6a ph1 ph1b vdd vss tgate
 xs6a_sum r6a sump ph2e vss nsw
 xs6a_rst r6a vcmi ph1e vss nsw
-xc6b r6b l6b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc6b r6b l6b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs6b_sig v2p l6b ph2 ph2b vdd vss tgate
 xs6b_cm vcm l6b ph1 ph1b vdd vss tgate
 xs6b_sum r6b sumn ph2e vss nsw

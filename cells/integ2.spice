@@ -24,30 +24,30 @@ xota gp gn v2p v2n cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb v2p v2n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * --- C10: integrating capacitors, outn -> inp and outp -> inn
-xc10a sump v2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25
+xc10a sump v2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25 mf=25
 xc10at sump v2n sky130_fd_pr__cap_mim_m3_1 w=3.926 l=7
-xc10b sumn v2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25
+xc10b sumn v2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25 mf=25
 xc10bt sumn v2p sky130_fd_pr__cap_mim_m3_1 w=3.926 l=7
 
 * --- C8: from V1, non-delayed on ph1 (inp side sees v1p)
-xc8a r8a l8a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
+xc8a r8a l8a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4 mf=4
 xs8a_sig v1p l8a ph1 ph1b vdd vss tgate
 xs8a_cm vcm l8a ph2 ph2b vdd vss tgate
 xs8a_sum r8a sump ph1e vss nsw
 xs8a_rst r8a vcmi ph2e vss nsw
-xc8b r8b l8b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
+xc8b r8b l8b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4 mf=4
 xs8b_sig v1n l8b ph1 ph1b vdd vss tgate
 xs8b_cm vcm l8b ph2 ph2b vdd vss tgate
 xs8b_sum r8b sumn ph1e vss nsw
 xs8b_rst r8b vcmi ph2e vss nsw
 
 * --- C9: from V3, non-delayed on ph1 (inp side sees v3p)
-xc9a r9a l9a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
+xc9a r9a l9a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4 mf=4
 xs9a_sig v3p l9a ph1 ph1b vdd vss tgate
 xs9a_cm vcm l9a ph2 ph2b vdd vss tgate
 xs9a_sum r9a sump ph1e vss nsw
 xs9a_rst r9a vcmi ph2e vss nsw
-xc9b r9b l9b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
+xc9b r9b l9b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4 mf=4
 xs9b_sig v3n l9b ph1 ph1b vdd vss tgate
 xs9b_cm vcm l9b ph2 ph2b vdd vss tgate
 xs9b_sum r9b sumn ph1e vss nsw

@@ -22,30 +22,30 @@ xota gp gn v3p v3n cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb v3p v3n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * --- C13: integrating capacitors, outn -> inp and outp -> inn
-xc13a sump v3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26
+xc13a sump v3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc13at sump v3n sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
-xc13b sumn v3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26
+xc13b sumn v3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc13bt sumn v3p sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
 
 * --- C11: from V2, non-delayed on ph2 (inp side sees v2n)
-xc11a r11a l11a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc11a r11a l11a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs11a_sig v2n l11a ph2 ph2b vdd vss tgate
 xs11a_cm vcm l11a ph1 ph1b vdd vss tgate
 xs11a_sum r11a sump ph2e vss nsw
 xs11a_rst r11a vcmi ph1e vss nsw
-xc11b r11b l11b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc11b r11b l11b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs11b_sig v2p l11b ph2 ph2b vdd vss tgate
 xs11b_cm vcm l11b ph1 ph1b vdd vss tgate
 xs11b_sum r11b sumn ph2e vss nsw
 xs11b_rst r11b vcmi ph1e vss nsw
 
 * --- C12: damping from V3, non-delayed on ph2 (inp side sees v3n)
-xc12a r12a l12a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc12a r12a l12a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs12a_sig v3n l12a ph2 ph2b vdd vss tgate
 xs12a_cm vcm l12a ph1 ph1b vdd vss tgate
 xs12a_sum r12a sump ph2e vss nsw
 xs12a_rst r12a vcmi ph1e vss nsw
-xc12b r12b l12b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
+xc12b r12b l12b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs12b_sig v3p l12b ph2 ph2b vdd vss tgate
 xs12b_cm vcm l12b ph1 ph1b vdd vss tgate
 xs12b_sum r12b sumn ph2e vss nsw

@@ -43,7 +43,7 @@ xcmp cmpp cmpn cclk cmp_out cmp_outb vdd vss comparator
 
 * --- vcm decoupling: vcm comes in through the ADC reference's 100 ohm; 19.5 pF (15 x 25.35 um squares) keeps the
 * kick of every vcm switch of the filter under 1 mV.
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15 mf=15
 
 * estimate: comparator input wiring
 cw_cmpp cmpp vss 10f

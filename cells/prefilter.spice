@@ -12,8 +12,8 @@ xrn inn outn vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 * Cd = 26 pF differential as two 13 pF MIMs with their top plates on opposite sides, so that each output sees the
 * same bottom-plate parasitic; each is ten 25.35 um squares (the MIM generator stops at 30 um):
 * 10 x 2 fF/um^2 x (25.35 + 0.15)^2 = 13.0 pF.
-xcda outp outn sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10
-xcdb outn outp sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10
+xcda outp outn sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10 mf=10
+xcdb outn outp sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10 mf=10
 * estimate: metal3 bottom plate of 6500 um^2 to substrate, about 0.04 fF/um^2, half on each side, plus wiring
 cw_outp outp vss 0.15p
 * estimate: as above

@@ -9,7 +9,7 @@
 * Ports: a b (switched terminals), en (NMOS gate), enb (PMOS gate), vdd vss (bodies).
 .subckt tgate a b en enb vdd vss
 * NMOS half: 2 x 4 um, L = 0.35 (least Ron at mid-range); carries the low end of the range
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS half: 4 x 4.5 um, L = 0.35 (kit minimum for pfet_01v8_lvt); carries 0.9 V and up
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 m=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 mult=4 m=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends tgate
