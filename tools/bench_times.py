@@ -1,4 +1,4 @@
-"""Table of each run's wall time from a signoff output folder (docs/bench-times.md is written from it).
+"""Table of each run's wall time from a signoff output folder (doc/bench-times.md is written from it).
 
     python3 tools/bench_times.py build/signoff/korund [--cores N]
 A run's time is from its deck's creation (run.sp, or header.spice for a command bench) to the last file it wrote.

@@ -69,7 +69,7 @@ and parts not met or not built are in `signoff/pending`.
 (b) Model figure from transistor figures of the same sample. The run: `.ci/run` on a clean clone, verdict SIGNOFF
 OPEN, 40 minutes on 8 cores.
 
-![tone at tt](docs/plots/tone_tt.png)
+![tone at tt](doc/plots/tone_tt.png)
 
 The plot (written by `tools/plot_tone.py` from that run's tone bench at tt, schematic) shows the ADC's samples of the
 output for a 1 Vpp differential 100 kHz input from start-up; the shaded record gives the gain and THD.
@@ -94,4 +94,4 @@ locked limits (`signoff/korund.limits.toml`). Its last line is the verdict, and 
 
 cells/ (one block a file), benches/ (ngspice decks and their post scripts), measure/ (measurement code),
 model/ (the LDI mapping), rtl/ (logic), tb/ (logic benches), tests/ (unit tests, cases, faults), signoff/
-(configuration, locked limits, open items), docs/ (review table, design notes, bench times, conventions), tools/.
+(configuration, locked limits, open items), doc/ (review table, design notes, bench times, conventions), tools/.

@@ -15,7 +15,7 @@ named; "not run yet" and "pending" say plainly what has not been shown.
 | R6 settling needs a true final value; a stuck integrator must fail | final value from a transfer phase held 1 us; no value unless the step is within 5 % of the ratio; tests with a flat trace and a stuck amplifier | `integ`; tests/test_measure.py (test_settle_refuses_flat_stuck_and_unsettled) | tests pass (flat trace, stuck amplifier, swapped sign, unsettled, initial value before the edge); integ settles in 9.6 to 22.8 ns over the corners, step within 1.2 to 4.5 % of the ratio. The opened-bias run at ss_hot comes with the planted circuit fault (pending) |
 | R7 the ADC's sampling instant at the macro's ports | tone at tt with the ADC on smp; gain and THD as without the ADC | `tone` (the ADC model samples on smp and reads its held capacitors) | tone at tt with the ADC on smp, sampled on its bottom plates: -6.03 dB, THD -82.6 dB. The comparison with an ADC clocked from CLK is not run yet |
 | R8 noise budget | a noise-budget script over 0 to 500 kHz with every term, against .noise of one integrator; the model's SNDR | not built yet (the model and its noise budget come with the real-number model) | pending |
-| R9 CI time | each bench's CPU time at tt (docs/bench-times.md) and CI's whole run time; <= 200 core-minutes | docs/bench-times.md | one whole signoff run: 40 min on 8 cores, 228 core-minutes against 200: not met yet (docs/bench-times.md) |
+| R9 CI time | each bench's CPU time at tt (doc/bench-times.md) and CI's whole run time; <= 200 core-minutes | doc/bench-times.md | one whole signoff run: 40 min on 8 cores, 228 core-minutes against 200: not met yet (doc/bench-times.md) |
 | R10 a 20 MHz clock and the prefilter | clk20 and tone at ss_hot | not built yet (the 20 MHz mode) | pending |
 | S1 fused code and temperature drift | trim at 27 C and 1.8 V, hold the code, report the offset at each corner's supply and temperature; a drift budget within 2 mV | not built yet | pending (signoff/pending: trim_drift) |
 | S2 the ADC samples after the output's valid phase | smp falls before ph1e by an allowance; gain, THD and offset from the voltage held on the ADC's capacitors after smp opens | `clk_phases` (smp_margin_ns >= 1 ns at every corner); `tone`, `response`, `trim`, `dacstep` read the ADC's held samples | smp falls 1.21 to 2.39 ns before ph1e over the corners; every top-level figure is read from the ADC model's held capacitors |
