@@ -6,8 +6,9 @@
 * further 1 us (CLK held low from 6.552 us to 7.6 us): V1 at 7.59 us is that step's final value (R6).
 * Figures (schematic, benches/post_integ.py): settle_ns (from the later of ph2 and ph2e rising to the last
 * instant V1 is more than 0.1 % of the step from the final value), window_ns (from that start to ph2e falling),
-* err_window_pct (V1's error at ph2e's fall, in % of the step), step_err_pct (the step against the capacitor
-* ratio). A step more than 5 % from the ratio's prediction has no settling time, and the run fails.
+* err_window_pct (V1's error at ph2e's fall, in % of the step), step_err_pct (the step from V1 1 ns before ph1e falls
+* to the final value, against the capacitor ratio). A step more than 1 % from the ratio's prediction has no settling
+* time, and the run fails.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param clk_lo=0 clk_hi=1 hold_from=6.552u hold_to=7.6u
@@ -17,12 +18,12 @@ rjp g1p s1p 1m
 rjn g1n s1n 1m
 rj2p g2p s2p 1m
 rj2n g2n s2n 1m
-.save v(v1p) v(v1n) v(ph2) v(ph2e)
+.save v(v1p) v(v1n) v(ph1e) v(ph2) v(ph2e)
 .tran 0.25n 7.7u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata integ.dat v(v1p) v(v1n) v(ph2) v(ph2e)
+wrdata integ.dat v(v1p) v(v1n) v(ph1e) v(ph2) v(ph2e)
 .endc
 .end

@@ -1,9 +1,12 @@
-"""Figures from the ADC's held samples of a top-level bench (tone, response, clk20), printed as 'name = number'.
+"""Figures from the ADC samples of a top-level bench (tone, response, clk20), printed as 'name = number'.
 
-The deck writes adc.dat (time, the ADC model's capacitor plates, v(smp)) into its run folder ($SIGNOFF_DIR).
-Each sample is the voltage across the ADC's capacitors 2 ns after smp falls, which is what the ADC converts (R7).
-The record is the last whole number of tone periods: coherent, no window.
+The deck writes adc.dat (time, the ADC model's plates and its reference copy's, the known reference signal, v(smp),
+the outputs) into its run folder ($SIGNOFF_DIR). Each sample is what the ADC model converts (measure.traces.
+adc_samples): the charge on its isolated bottom plates after its top plates are driven to vcm, over the ADC model's
+own gain. The same figures are also taken from the outputs themselves, read 1 ns before each fall of smp (names
+with _out_). The record is the last whole number of tone periods: coherent, no window.
     python3 benches/post_adc.py tone      -> gain_100k_db, thd_db, power_mw             (1 Vpp differential, 100 kHz)
+    python3 benches/post_adc.py tone_clk  -> the same from a copy of the tone deck whose ADC runs on v(adcclk) (CLK, buffered)
     python3 benches/post_adc.py response  -> gain_100k_small_db, gain_500k_db, atten_2m_db (three small tones)
     python3 benches/post_adc.py clk20     -> gain_200k_db, atten_4m_db, gain_1m_db      (20 MHz clock)
 """
@@ -17,35 +20,72 @@ import numpy as np                                     # noqa: E402
 
 from measure import MeasureError                       # noqa: E402
 from measure.spectrum import gain_db, thd_db          # noqa: E402
-from measure.traces import adc_sample, held_samples, read_wrdata   # noqa: E402
+from measure.traces import (ADC_GAIN_FROM, ADC_NODES, ADC_READ_DELAY, adc_gain, adc_record,   # noqa: E402
+                            crossings, read_wrdata, sample_at)
 
-HOLD_DELAY = 2e-9     # after smp falls: the ADC's switch has opened, its reset starts 10 ns later
+OUT_BEFORE = 1e-9     # the outputs are read this long before smp falls
 
 MODES = {
     # mode: (clock Hz, samples in the record, [(name, tone Hz, input peak differential V)], thd tone or None)
     "tone": (10e6, 100, [("gain_100k_db", 100e3, 0.5)], 100e3),
+    "tone_clk": (10e6, 100, [("gain_100k_db", 100e3, 0.5)], 100e3),
     "response": (10e6, 100, [("gain_100k_small_db", 100e3, 0.1), ("gain_500k_db", 500e3, 0.1), ("gain_2m_db", 2e6, 0.1)], None),
     "clk20": (20e6, 200, [("gain_200k_db", 200e3, 0.1), ("gain_1m_db", 1e6, 0.1), ("gain_4m_db", 4e6, 0.1)], None),
 }
+ATTENUATION = {"response": ("atten_2m_db", "gain_100k_small_db", "gain_2m_db"),
+               "clk20": ("atten_4m_db", "gain_200k_db", "gain_4m_db")}
 
 
-def figures(mode, path):
-    fs, count, tones, thd_tone = MODES[mode]
-    data = read_wrdata(path, ["v(adcp)", "v(adcbp)", "v(adcn)", "v(adcbn)", "v(smp)"] + ["i(vdd)"] * (mode == "tone"))
-    t, smp = data["scale"], data["v(smp)"]
-    level = 0.5 * (smp.max() + smp.min())
-    x = held_samples(t, adc_sample(data), smp, level, HOLD_DELAY, count)
-    found = {name: gain_db(x, fs, f, amplitude) for name, f, amplitude in tones}
+def spectrum_figures(x, fs, tones, thd_tone, tag=""):
+    found = {name.replace("gain_", f"gain_{tag}", 1): gain_db(x, fs, f, amplitude) for name, f, amplitude in tones}
     if thd_tone:
-        found["thd_db"] = thd_db(x, fs, thd_tone)
-    if mode == "response":
-        found["atten_2m_db"] = found["gain_100k_small_db"] - found["gain_2m_db"]
-    if mode == "clk20":
-        found["atten_4m_db"] = found["gain_200k_db"] - found["gain_4m_db"]
+        found[f"thd_{tag}db"] = thd_db(x, fs, thd_tone)
+    return found
+
+
+def figures(mode, path, until=None):
+    """The mode's figures from adc.dat; `until` (s) ends the run there, as a shorter run would have."""
+    fs, count, tones, thd_tone = MODES[mode]
+    clock = "v(adcclk)" if mode == "tone_clk" else "v(smp)"
+    names = ADC_NODES + ["v(smp)", "v(outp)", "v(outn)"] + ["v(adcclk)"] * (mode == "tone_clk")
+    data = read_wrdata(path, names + ["i(vdd)"] * mode.startswith("tone"))
+    if until is not None:
+        keep = data["scale"] <= until
+        data = {name: values[keep] for name, values in data.items()}
+    _, x = adc_record(data, count, clock)
+    found = spectrum_figures(x, fs, tones, thd_tone)
     found["offset_mv"] = 1e3 * float(x.mean())
-    if mode == "tone":
+
+    # the outputs themselves, 1 ns before smp falls
+    t, smp = data["scale"], data["v(smp)"]
+    falls = crossings(t, smp, 0.5 * (smp.max() + smp.min()), rising=False)
+    falls = falls[falls + ADC_READ_DELAY <= t[-1]]
+    if falls.size < count:
+        raise MeasureError(f"only {falls.size} falls of smp in the run, {count} wanted")
+    out = sample_at(t, data["v(outp)"] - data["v(outn)"], falls[-count:] - OUT_BEFORE)
+    found.update(spectrum_figures(out, fs, tones, thd_tone, "out_"))
+
+    if mode in ATTENUATION:
+        name, low, high = ATTENUATION[mode]
+        found[name] = found[low] - found[high]
+        found[name.replace("atten_", "atten_out_")] = found[low.replace("gain_", "gain_out_")] - found[high.replace("gain_", "gain_out_")]
+    found.update(adc_alone(data, fs, count))
+    if mode.startswith("tone"):
         found["power_mw"] = power_mw(data, t, fs, count)
     return found
+
+
+def adc_alone(data, fs, count):
+    """The ADC model's own gain and THD, from its reference copy (100 kHz, 0.25 V peak differential, 10 ohm)."""
+    t, smp = data["scale"], data["v(smp)"]
+    falls = crossings(t, smp, 0.5 * (smp.max() + smp.min()), rising=False)
+    falls = falls[(falls + ADC_READ_DELAY <= t[-1]) & (falls >= ADC_GAIN_FROM)]
+    reference = sample_at(t, data["v(adcrbp)"] - data["v(adcrbn)"], falls + ADC_READ_DELAY)
+    known = sample_at(t, data["v(adcrefp)"] - data["v(adcrefn)"], falls)
+    gain = adc_gain(reference, known)
+    if reference.size < count:
+        raise MeasureError(f"only {reference.size} reference samples, {count} wanted")
+    return {"adc_gain": gain, "adc_thd_db": thd_db(reference[-count:], fs, 100e3)}
 
 
 def power_mw(data, t, fs, count):

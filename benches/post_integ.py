@@ -1,8 +1,9 @@
 """Figures of the integ bench (benches/integ.sp), printed as 'name = number'.
 
-Reads $SIGNOFF_DIR/integ.dat (time, v(v1p), v(v1n), v(ph2), v(ph2e)). The step under test is the transfer phase
-of period 30 (ph2 rising near 3.05 us); its final value is V1 at the end of period 65's transfer phase, held for
-1 us (R6). The expected step is C4 / (C7 + C5) x 1 V from the capacitor ratio of the mapping.
+Reads $SIGNOFF_DIR/integ.dat (time, v(v1p), v(v1n), v(ph1e), v(ph2), v(ph2e)). The step under test is the transfer
+phase of period 30 (ph2 rising near 3.05 us); its initial value is V1 1 ns before ph1e falls ahead of that phase,
+its final value V1 at the end of period 65's transfer phase, held for 1 us (R6). The expected step is
+C4 / (C7 + C5) x 1 V from the capacitor ratio of the mapping; a step more than 1 % from it has no settling time.
 """
 
 import os
@@ -18,12 +19,12 @@ from model.ladder import mapping                          # noqa: E402
 STEP_PERIOD = (3.0e-6, 3.1e-6)      # the period whose ph2 carries the step under test
 FINAL_AT = 7.59e-6                  # end of the held transfer phase
 INPUT_STEP = 1.0                    # V, differential
-BEFORE_EDGE = 1e-9                  # the held V1 before the transfer: inside the non-overlap gap, before ph2's switches
-                                    # begin to conduct (at ff_cold V1 has moved 11 % of its step by their half-swing)
+BEFORE_EDGE = 1e-9                  # V1 is read this long before ph1e falls ahead of the step
+STEP_TOLERANCE = 0.01
 
 
 def figures(path):
-    data = read_wrdata(path, ["v(v1p)", "v(v1n)", "v(ph2)", "v(ph2e)"])
+    data = read_wrdata(path, ["v(v1p)", "v(v1n)", "v(ph1e)", "v(ph2)", "v(ph2e)"])
     t = data["scale"]
     v1 = data["v(v1p)"] - data["v(v1n)"]
     level = 0.5 * max(data["v(ph2)"].max(), 1e-3)
@@ -40,9 +41,15 @@ def figures(path):
     a = mapping(10e6, 500e3)["c4_c7"]
     expected = INPUT_STEP * a / (1.0 + a)            # C4 / (C7 + C5), with C5 = C4
     final = float(sample_at(t, v1, FINAL_AT)[0])
-    before = min(edges[0] for edges in rises) - BEFORE_EDGE
+    # V1 is held from the end of its own transfer until ph2 rises, but integ2's C8 gates release their charge onto V1
+    # when ph1 falls, and V1 is still recovering from that kick in the non-overlap gap; before ph1e falls it is clean.
+    held = crossings(t, data["v(ph1e)"], level, False)
+    held = held[(held > STEP_PERIOD[0]) & (held < min(edges[0] for edges in rises))]
+    if held.size != 1:
+        raise MeasureError("no single fall of ph1e ahead of the step's transfer: the clock generator did not run")
+    before = held[0] - BEFORE_EDGE
     initial = float(sample_at(t, v1, before)[0])
-    settle = settle_time(t, v1, start, end, final, expected, before=before)
+    settle = settle_time(t, v1, start, end, final, expected, step_tol=STEP_TOLERANCE, before=before)
     error = float(sample_at(t, v1, end)[0]) - final
     return {
         "settle_ns": 1e9 * settle,

@@ -1,7 +1,8 @@
 * KORUND-LADDER response: three small coherent tones (100 kHz, 500 kHz, 2 MHz) at once; gain and attenuation
-* Figures (schematic), from the ADC's held samples (benches/post_adc.py response): gain_500k_db, atten_2m_db (the
-* 100 kHz gain minus the 2 MHz gain) and gain_100k_small_db. Each tone is 0.1 V peak differential through 100 ohm
-* a side; the record is the last 100 periods of the clock (1, 5 and 20 periods of the tones), after 6 us.
+* Figures (schematic), from the ADC's samples (benches/post_adc.py response): gain_500k_db, atten_2m_db (the
+* 100 kHz gain minus the 2 MHz gain) and gain_100k_small_db, and the same from the outputs read 1 ns before each fall
+* of smp (gain_out_*, atten_out_2m_db). Each tone is 0.1 V peak differential through 100 ohm a side; the record is
+* the last 100 periods of the clock (1, 5 and 20 periods of the tones), after 4 us.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
@@ -20,12 +21,12 @@ vin2 in2 in1 sin(0 -0.05 500k 0 0 0)
 vin3 in_src in2 sin(0 -0.05 2meg 0 0 0)
 rin in_src inn 100
 
-.save v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp)
-.tran 0.5n 16.1u
+.save v(adcbp) v(adcbn) v(adcrbp) v(adcrbn) v(adcrefp) v(adcrefn) v(smp) v(outp) v(outn)
+.tran 0.5n 14.1u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata adc.dat v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp)
+wrdata adc.dat v(adcbp) v(adcbn) v(adcrbp) v(adcrbn) v(adcrefp) v(adcrefn) v(smp) v(outp) v(outn)
 .endc
 .end

@@ -41,16 +41,23 @@ def gain_db(x, fs, f, amplitude):
 def thd_db(x, fs, f, harmonics=(2, 3, 4, 5)):
     """THD in dB: the power of the harmonics (folded into the first Nyquist zone) over the fundamental's.
 
-    A record whose fundamental is lost in its own residue (a flat or stuck output) has no THD and raises.
+    A record whose fundamental is lost in its own residue (a flat or stuck output), or is not the strongest component
+    of the record, has no THD and raises.
     """
     x = np.asarray(x, float)
+    if x.ndim != 1 or x.size < 8 or not np.all(np.isfinite(x)):
+        raise MeasureError("a record needs 8 or more finite samples")
     spectrum = np.fft.rfft(x - np.mean(x)) / x.size
     n = x.size
     k = _bin(n, fs, f)
-    fundamental = abs(spectrum[k]) ** 2
-    rest = np.sum(np.abs(spectrum) ** 2) - fundamental
+    power_bins = np.abs(spectrum) ** 2
+    fundamental = power_bins[k]
+    rest = np.sum(power_bins) - fundamental
+    others = np.delete(power_bins[1:], k - 1)
     if not fundamental > 1e-6 * rest or fundamental == 0.0:
         raise MeasureError(f"the tone at {f:g} Hz is not above the rest of the record")
+    if others.size and not fundamental > others.max():
+        raise MeasureError(f"the tone at {f:g} Hz is below another component of the record: no THD of that tone")
     power = 0.0
     for h in harmonics:
         kh = (h * k) % n

@@ -127,6 +127,77 @@ def read_printed(path, names):
     return values
 
 
-def adc_sample(data):
-    """The voltage across the ADC model's two sampling capacitors, differential: (adcp - adcbp) - (adcn - adcbn)."""
-    return (data["v(adcp)"] - data["v(adcbp)"]) - (data["v(adcn)"] - data["v(adcbn)"])
+# The ADC model of benches/harness.inc: the isolated bottom plates of the ADC on the outputs (adcbp, adcbn) and of
+# its reference copy (adcrbp, adcrbn), which samples the known signal v(adcrefp) - v(adcrefn).
+ADC_NODES = ["v(adcbp)", "v(adcbn)", "v(adcrbp)", "v(adcrbn)", "v(adcrefp)", "v(adcrefn)"]
+ADC_READ_DELAY = 6e-9      # after the clock falls: the top plates are at vcm (from 1.5 to 3 ns), the reset starts
+                           # at 12 ns or later
+ADC_GAIN_FROM = 2e-6       # the reference copy's samples before this are not used for its gain
+ADC_GAIN_RANGE = (-1.05, -0.8)
+
+
+def adc_gain(reference, known):
+    """The ADC model's gain g from its reference copy: the least-squares slope of its samples against the known
+    signal at the same instants. The model inverts (g = -C / (C + Cp)), so a g outside ADC_GAIN_RANGE, a known
+    signal that does not move, or samples that do not follow it within 1 % rms is a broken reference and raises."""
+    reference, known = np.asarray(reference, float), np.asarray(known, float)
+    if reference.size != known.size or reference.size < 8:
+        raise MeasureError("the ADC's reference copy needs 8 or more samples, as many as its known signal")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(known))):
+        raise MeasureError("the ADC's reference samples are not all finite")
+    spread = np.std(known)
+    if not spread > 1e-3:
+        raise MeasureError("the ADC's known reference signal does not move: no gain can be fitted")
+    gain, offset = np.polyfit(known, reference, 1)
+    residue = np.std(reference - (gain * known + offset))
+    if residue > 1e-2 * abs(gain) * spread:
+        raise MeasureError(f"the ADC's reference copy does not follow its known signal ({residue:.3g} V rms off)")
+    if not ADC_GAIN_RANGE[0] <= gain <= ADC_GAIN_RANGE[1]:
+        raise MeasureError(f"the ADC model's gain is {gain:.4g}, outside {ADC_GAIN_RANGE[0]} .. {ADC_GAIN_RANGE[1]}")
+    return float(gain)
+
+
+def adc_samples(data, clock="v(smp)", delay=ADC_READ_DELAY, gain_from=ADC_GAIN_FROM):
+    """(instants, samples): what the ADC model converts, one sample for each fall of its clock.
+
+    A sample is v(adcbp) - v(adcbn), read `delay` after the fall, over the ADC model's own gain (adc_gain of its
+    reference copy, which runs on smp, over its samples from gain_from on). It is the differential voltage that the
+    ADC's input held at the fall (outp - outn); the instant given is the fall itself. `clock` names the ADC's clock
+    in data (v(smp), or v(adcclk) when the ADC runs from CLK).
+    """
+    missing = [name for name in ["scale", clock, "v(smp)"] + ADC_NODES if name not in data]
+    if missing:
+        raise MeasureError(f"the ADC's samples need {', '.join(missing)}, which the run did not save")
+    t = data["scale"]
+    samples = []
+    for name in (clock, "v(smp)"):
+        edges = crossings(t, data[name], 0.5 * (data[name].max() + data[name].min()), rising=False)
+        edges = edges[edges + delay <= t[-1]]
+        if edges.size == 0:
+            raise MeasureError(f"{name} never falls in the trace")
+        samples.append(edges)
+    instants, reference_instants = samples
+    if not delay > 0 or not math.isfinite(delay):
+        raise MeasureError("the ADC is read a finite time after its clock falls")
+    used = reference_instants[reference_instants >= gain_from]
+    reference = sample_at(t, data["v(adcrbp)"] - data["v(adcrbn)"], used + delay)
+    known = sample_at(t, data["v(adcrefp)"] - data["v(adcrefn)"], used)
+    gain = adc_gain(reference, known)
+    return instants, sample_at(t, data["v(adcbp)"] - data["v(adcbn)"], instants + delay) / gain
+
+
+def adc_record(data, count, clock="v(smp)"):
+    """The last `count` ADC samples of a run (adc_samples), as (instants, samples)."""
+    instants, samples = adc_samples(data, clock)
+    if count < 1 or samples.size < count:
+        raise MeasureError(f"the run holds {samples.size} ADC samples, {count} wanted")
+    return instants[-count:], samples[-count:]
+
+
+def adc_between(data, start, stop, clock="v(smp)"):
+    """The ADC samples (adc_samples) whose clock falls between start and stop."""
+    instants, samples = adc_samples(data, clock)
+    inside = (instants >= start) & (instants <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no ADC sample between {start:.4g} s and {stop:.4g} s")
+    return samples[inside]

@@ -98,6 +98,21 @@ def realised(folder):
     return ratios
 
 
+def prefilter(f, r, c, rs=100.0):
+    """Complex response of the differential RC prefilter at the frequencies f (Hz): r (ohm) a side with the source's
+    own rs (ohm) a side in series, into c (F) across the outputs, so the pole is 1 / (2 pi 2 (r + rs) c)."""
+    if not (r >= 0 and rs >= 0 and c > 0 and r + rs > 0):
+        raise ValueError(f"need r, rs >= 0 and c > 0, got r={r!r} rs={rs!r} c={c!r}")
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    return 1.0 / (1.0 + 2j * np.pi * f * 2.0 * (r + rs) * c)
+
+
+def ideal_gains_db(fs, ratios, r, c, rs=100.0, frequencies=(100e3, 500e3, 2e6)):
+    """|V3/Vin| in dB of the difference equations with the prefilter ahead, at each frequency."""
+    f = np.asarray(frequencies, dtype=float)
+    return db(response(f, fs, ratios)[2] * prefilter(f, r, c, rs))
+
+
 def db(x):
     return 20.0 * np.log10(np.abs(x))
 
@@ -108,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--fc", type=float, default=500e3)
     parser.add_argument("--no-correction", action="store_true", help="leave the half-delay correction out, to show its effect")
     parser.add_argument("--netlist", metavar="FOLDER", help="print the ratios that the integrators in FOLDER realise")
+    parser.add_argument("--prefilter", nargs=2, type=float, metavar=("R", "C"),
+                        help="print the ideal gains with a prefilter of R ohm a side (plus 100 ohm of source) and C farad")
     args = parser.parse_args(argv)
     ratios = mapping(args.fs, args.fc)
     if args.no_correction:
@@ -119,6 +136,10 @@ def main(argv=None):
         for key, value in realised(args.netlist).items():
             print(f"realised_{key} = {value:.6f}   ({1e2 * (value / ratios[key] - 1):+.3f} % from the mapping)")
     fs, fc = args.fs, args.fc
+    if args.prefilter:
+        used = realised(args.netlist) if args.netlist else ratios
+        for f, value in zip((100e3, 500e3, 2e6), ideal_gains_db(fs, used, *args.prefilter)):
+            print(f"ideal_{f / 1e3:g}k_db = {value:.4f}")
     points = {"gain_dc": 1.0, "gain_fc_over_5": fc / 5, "gain_fc": fc, "gain_4fc": 4 * fc}
     v = response(list(points.values()), fs, ratios)
     for (name, _), value in zip(points.items(), v[2]):

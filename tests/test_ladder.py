@@ -60,3 +60,30 @@ def test_mim_capacitance_formula(tmp_path):
     path.write_text("xc1 a b sky130_fd_pr__cap_mim_m3_1 l=7\n")
     with pytest.raises(ValueError):
         mim_capacitance(path)
+
+
+def test_prefilter_pole_and_droop():
+    from model.ladder import prefilter
+    r, c, rs = 1000.0, 26e-12, 100.0
+    pole = 1 / (2 * np.pi * 2 * (r + rs) * c)
+    assert pole == pytest.approx(2.7825e6, rel=1e-4)
+    assert db(prefilter([pole], r, c, rs)[0]) == pytest.approx(-3.0103, abs=1e-4)
+    assert np.degrees(np.angle(prefilter([pole], r, c, rs)[0])) == pytest.approx(-45.0, abs=1e-9)
+    assert db(prefilter([100e3], r, c, rs)[0]) == pytest.approx(-10 * np.log10(1 + (100e3 / pole) ** 2), abs=1e-12)
+    # without the source's 100 ohm the pole is the cell's own, 3.06 MHz
+    assert db(prefilter([3.0607e6], r, c, 0.0)[0]) == pytest.approx(-3.0103, abs=2e-4)
+    with pytest.raises(ValueError):
+        prefilter([1e6], -1.0, c)
+    with pytest.raises(ValueError):
+        prefilter([1e6], r, 0.0)
+
+
+def test_ideal_gains_with_prefilter():
+    from model.ladder import ideal_gains_db, prefilter
+    r = mapping(10e6, 500e3)
+    got = ideal_gains_db(10e6, r, 1000.0, 26e-12)
+    plain = db(response([100e3, 500e3, 2e6], 10e6, r)[2])
+    droop = db(prefilter([100e3, 500e3, 2e6], 1000.0, 26e-12))
+    assert got == pytest.approx(plain + droop, abs=1e-12)
+    assert got[0] == pytest.approx(-6.017 - 0.0056, abs=1e-3)
+    assert got[0] - got[2] == pytest.approx(34.28 + 1.8089 - 0.0056, abs=0.01)

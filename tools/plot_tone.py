@@ -15,18 +15,14 @@ import matplotlib.pyplot as plt                            # noqa: E402
 import numpy as np                                         # noqa: E402
 
 from measure.spectrum import gain_db, thd_db              # noqa: E402
-from measure.traces import adc_sample, crossings, read_wrdata, sample_at   # noqa: E402
+from measure.traces import ADC_NODES, adc_samples, read_wrdata   # noqa: E402
 
 
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    data = read_wrdata(argv[1], ["v(adcp)", "v(adcbp)", "v(adcn)", "v(adcbn)", "v(smp)"])
-    t, smp = data["scale"], data["v(smp)"]
-    edges = crossings(t, smp, 0.5 * smp.max(), rising=False)
-    edges = edges[edges + 2e-9 <= t[-1]]
-    x = sample_at(t, adc_sample(data), edges + 2e-9)
+    edges, x = adc_samples(read_wrdata(argv[1], ADC_NODES + ["v(smp)"]))
     record = x[-100:]
     gain, thd = gain_db(record, 10e6, 100e3, 0.5), thd_db(record, 10e6, 100e3)
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
