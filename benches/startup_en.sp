@@ -1,97 +1,38 @@
-* startup_en: bias + one OTA with its CMFB and integrator-1 loads; supply up, en rises at 2 us (1 ns edge)
-*
-* vdd and vcm are up from the start; en is low (every current off) until 2 us.  Same branches and
-* thresholds as the startup bench; start_us counts from en's rise.
-* Phases: 10 MHz PULSE sources, as in ota_step (running throughout).  Loads: transfer-phase loads of integrator 1 (C7 2.70 pF,
-* 3.1 pF at the summing node, 0.5 pF at the output) with the bench-only bleeds of ota_ac.
-* Branch currents (zero-volt sources; thresholds are half of each branch's least steady current over
-* tt, ss_hot, ss_cold and ff_cold (ss_cold is the least for every branch: 67, 348, 348, 7.7, 7.4, 8.7 uA),
-* fixed here):
-*   ibias  the bias cell's whole supply current (core, five bias branches, replica)   > 33 uA
-*   iotap  the OTA's supply current: tail and both PMOS output branches (vbp, vbpc, cmfb)  > 170 uA
-*   iotan  the OTA's ground current: both folding sinks through vbn, vbnc               > 170 uA
-*   Branches that meet no port are read through a probe device on their bias node, a copy of the
-*   branch's own device, whose drain current tracks the branch current (node voltage -> current):
-*   ipbp   vbp branch (diode of one tail finger): one tail finger from vdd                > 3.8 uA
-*   ipbn   vbn branch (two sink fingers under a cascode): two sink fingers, drain at 0.3 V > 3.7 uA
-*   ipref  vref replica (PMOS source finger): one PMOS source finger, drain at 0.9 V      > 4.3 uA
-* start_us: from en's rise until the last branch passes its threshold for the last time.
+* KORUND-LADDER startup_en: the whole macro with its supply up and en rising at 2 us (1 ns edge)
+* As the startup bench (the same branches, thresholds and figures, benches/post_startup.py), with the clock running
+* throughout; start_us counts from en's rise. Also ioff_ua: the macro's supply current with en low (1.5 to 2 us).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param fclk=10e6 duty=0.5 en_at=2u
+.param cal_v=0 swap_v=0 cmpclk_v=0
+.param t5_v={vdd} t4_v=0 t3_v=0 t2_v=0 t1_v=0 t0_v=0
+.include harness.inc
+.include pins.inc
 
-vsup sup 0 {vdd}
-* separate meters for the bias cell, the OTA and the probes
-vdd  sup vdd  0
-vdda sup vdda 0
-vddp sup vddp 0
-vssa vssa 0 0
-ven en0 0 pwl(0 0 2u 0 2.001u {vdd})
-ren en0 en 100
-vcmx vcmx 0 0.9
-rcm vcmx vcm 100
-xb en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd 0 bias
+* inputs at vcm through 100 ohm a side
+vip ip_src 0 0.9
+rip ip_src inp 100
+vin in_src 0 0.9
+rin in_src inn 100
 
-vph2  p2  0 pulse({vdd} 0 47n 1n 1n 52n 100n)
-vph2b p2b 0 pulse(0 {vdd} 47n 1n 1n 52n 100n)
-vph1  p1  0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
-vph1b p1b 0 pulse({vdd} 0 50n 1n 1n 46n 100n)
-rph1  p1  ph1  100
-rph1b p1b ph1b 100
-rph2  p2  ph2  100
-rph2b p2b ph2b 100
-
-xota sp sn op on cm vbp vbpc vbnc vbn vdda vssa ota
-xcm op on vcm vref cm ph1 ph1b ph2 ph2b vdda vssa cmfb
-c7p on sp 2.70p
-c7n op sn 2.70p
-cip sp 0 3.1p
-cin sn 0 3.1p
-clp op 0 0.5p
-cln on 0 0.5p
-rbp on sp 10g
-rbn op sn 10g
-rvp sp vcmi 100meg
-rvn sn vcmi 100meg
-
-* probes (bench only)
-xpbp  dbp vbp vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vpbp  dbp 0 0
-xpbn  dbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=2 mult=2 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-vpbn  dbn0 dbn 0
+* probes on the bias nets (bench only), fed from the ADC's supply so that the macro's meter does not see them
+xpbp dbp xdut.vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vpbp dbp 0 0
+xpbn dbn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=2 mult=2 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+vpbn dbn0 dbn 0
 vpbn0 dbn0 0 0.3
-xpref dref vref vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpref dref xdut.vref vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 vpref dref dref0 0
 vpref0 dref0 0 0.9
 
-.tran 2n 7u 0 2n
-.save i(vdd) i(vdda) i(vssa) i(vpbp) i(vpbn) i(vpref) v(xb.x)
+.save i(vdd) i(vpbp) i(vpbn) i(vpref) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm)
++ v(xdut.vcmi) v(xdut.vtrimp) v(xdut.vtrimn)
+.tran 0.5n 5u
 .control
 set num_threads=1
 run
-let ibias = i(vdd)
-let iotap = i(vdda)
-let iotan = i(vssa)
-let ipbp = i(vpbp)
-let ipbn = i(vpbn)
-let ipref = i(vpref)
-meas tran t_ibias when ibias=33u rise=last
-meas tran t_iotap when iotap=170u rise=last
-meas tran t_iotan when iotan=170u rise=last
-meas tran t_ipbp when ipbp=3.8u rise=last
-meas tran t_ipbn when ipbn=3.7u rise=last
-meas tran t_ipref when ipref=4.3u rise=last
-meas tran ibias_end avg ibias from=6.5u to=7u
-meas tran iotap_end avg iotap from=6.5u to=7u
-meas tran iotan_end avg iotan from=6.5u to=7u
-meas tran ipbp_end avg ipbp from=6.5u to=7u
-meas tran ipbn_end avg ipbn from=6.5u to=7u
-meas tran ipref_end avg ipref from=6.5u to=7u
-let start_us = (max(max(max(t_ibias, t_iotap), max(t_iotan, t_ipbp)), max(t_ipbn, t_ipref)) - 2u)*1e6
-* en low: the bias cell's and the OTA's supply current before en rises (the vcm divider is not on vdd)
-meas tran ioff_bias avg ibias from=1.5u to=2u
-meas tran ioff_ota avg iotap from=1.5u to=2u
-let ioff_ua = (ioff_bias + ioff_ota)*1e6
-* start-up injector gate at the end (V): near 0 once started, so the injector is off
-meas tran x_end_v avg v(xb.x) from=6.5u to=7u
-print start_us ioff_ua
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(vdd) i(vpbp) i(vpbn) i(vpref) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm) v(xdut.vcmi) v(xdut.vtrimp) v(xdut.vtrimn)
 .endc
 .end
