@@ -14,23 +14,21 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np                                           # noqa: E402
 
 from measure import MeasureError                              # noqa: E402
-from measure.traces import adc_sample, held_between, read_wrdata, sample_at   # noqa: E402
+from measure.traces import ADC_NODES, adc_between, read_wrdata, sample_at     # noqa: E402
 
 BEFORE, AFTER = (5.5e-6, 6.5e-6), (51e-6, 52.5e-6)
-HOLD_DELAY = 2e-9
 
 
 def figures(path):
-    names = ["v(adcp)", "v(adcbp)", "v(adcn)", "v(adcbn)", "v(smp)", "v(done)", "v(cal)"] + [f"v(k{bit})" for bit in range(6)]
+    names = ADC_NODES + ["v(smp)", "v(done)", "v(cal)"] + [f"v(k{bit})" for bit in range(6)]
     data = read_wrdata(path, names)
     t, smp = data["scale"], data["v(smp)"]
     high = smp.max()
     if high < 1.0:
         raise MeasureError("smp never rose: the clock generator did not run")
     level = 0.5 * high
-    x = adc_sample(data)
-    before = held_between(t, x, smp, level, HOLD_DELAY, *BEFORE)
-    after = held_between(t, x, smp, level, HOLD_DELAY, *AFTER)
+    before = adc_between(data, *BEFORE)
+    after = adc_between(data, *AFTER)
     if float(sample_at(t, data["v(done)"], AFTER[0])[0]) < level:
         raise MeasureError("the trim had not ended (done low) when the offset after trim was read")
     if float(sample_at(t, data["v(cal)"], AFTER[0])[0]) > level:

@@ -1,19 +1,18 @@
 """The trim bench (a signoff command bench): one mismatch sample of the production offset trim.
 
-The successive-approximation search itself is a calibration record, too long for CI on transistors (about 35 min
-of CPU a sample; benches/trim_transistor.sp runs it so, outside CI). So, as the specification has calibration
-records use the model, this bench takes the model's figures from transistor runs of the same sample and corner,
-and runs the trim controller's RTL on the model:
-  1. the whole macro on transistors (header and netlist from signoff, so the sample's mismatch), input at vcm
-     through 100 ohm a side, ADC on smp: code 32 with cal low (0 to 6 us, past the start-up transient, which
-     still moves the output by half a millivolt at 4 us), then code 33 with cal high (to 9 us); each read as the
-     mean ADC sample over its last 0.8 us (the offset does not depend on cal: 1 uV apart in a run of one sample
-     with cal held low);
-  2. the comparator on transistors, the same sample's models: its input offset, from a ramp of one strobe a period;
-  3. rtl/trim_ctrl.sv in Icarus (tb/trim_model_tb.sv) against the model
-     out = v0 - lsb (code - 32), comparator deciding (swap ? -out : out) > vos.
-Figures: offset_before_mv (schematic: code 32, cal low), offset_after_mv (model: v0 - lsb (K - 32) with the
-trimmed code K), code (K), lsb_mv (schematic), vos_mv (schematic, the comparator's offset).
+The successive-approximation search is a calibration record, about 35 CPU-minutes a sample on transistors
+(benches/trim_transistor.sp runs it so, outside CI), so the search runs on the model, with every figure it needs
+from transistor runs of the same sample and corner:
+  1. the whole macro, inputs at vcm through 100 ohm a side, ADC on smp, three windows: code 32 with cal low
+     (offset before trim), code 32 with cal high, code 33 with cal high (the LSB); from the second window on the
+     comparator strobes every period behind its swap gates, as it does during a trim, so its kick is in the levels;
+  2. the comparator behind its swap gates, strobed from the clock generator's ph1: its threshold in both swap
+     states from input ramps of one step a strobe, a coarse one and then a fine one about each threshold;
+  3. .noise of the comparator in its integrating phase, for its per-strobe noise;
+  4. rtl/trim_ctrl.sv in Icarus against the model (tb/trim_model_tb.sv), with noise seeded by the sample.
+Figures: offset_before_mv and offset_cal_mv (schematic), lsb_mv (schematic), vos_mv and vos_swap_mv (schematic,
+the thresholds referred to the comparator's inputs), noise_mv (estimate from .noise), code, offset_after_mv (model:
+the cal-low level moved by the trimmed code's LSBs).
 """
 
 import os
@@ -23,81 +22,152 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import numpy as np                                                     # noqa: E402
-
-from measure import MeasureError                                        # noqa: E402
-from measure.traces import adc_sample, crossings, held_between, read_wrdata, sample_at   # noqa: E402
+from measure import MeasureError                                         # noqa: E402
+from measure.traces import ADC_NODES, adc_samples, read_wrdata         # noqa: E402
+from measure.trim import decisions, integrated_noise, model_trim, threshold, window_levels   # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HOLD_DELAY = 2e-9
-WINDOWS = {"v32": (5.2e-6, 6.0e-6), "v33": (8.2e-6, 9.0e-6)}
+PROGRAM = os.path.join(ROOT, "build", "rtl", "trim_model_tb.vvp")
+SAVED = ADC_NODES + ["v(smp)"]
 
-TOP_DECK = """* trim bench, run 1: the macro at codes 32 (cal low) and 33 (cal high)
+# The comparator integrates for about 1 ns after the strobe rises (its tail falls over that time), so its input
+# noise is taken over the noise bandwidth of a 1 ns integrator, 1 / (2 x 1 ns).
+NOISE_STOP = 0.5e9
+
+# The macro's output still settles from its start-up by a few tenths of a millivolt at 4 us (the filter's slowest
+# mode, about 0.9 us), so the first window starts at 4.7 us; each later window follows its change by 1.7 us.
+WINDOWS = {"v32": (4.7e-6, 5.5e-6), "v32_cal": (7.2e-6, 8.0e-6), "v33_cal": (9.7e-6, 10.5e-6)}
+
+TOP_DECK = """* trim bench, run 1: the macro at code 32 (cal low, then high) and code 33 (cal high)
 .include {header}
 .include {netlist}
+{corner}
 .param fclk=10e6 duty=0.5 en_at=0.2u
 .include {root}/benches/harness.inc
 rip vcm_src inp 100
 rin vcm_src inn 100
-vcal cal_src 0 pwl(0 0 6u 0 6.001u {{vdd}})
+vcal cal_src 0 pwl(0 0 {cal_at} 0 {cal_edge} {{vdd}})
 rcal cal_src cal 200
 vswap swap_src 0 0
 rswap swap_src swap 200
-vcmpclk cmpclk_src 0 0
+vcmpclk cmpclk_src 0 pwl(0 0 {cal_at} 0 {cal_edge} {{vdd}})
 rcmpclk cmpclk_src cmp_clk 200
-vt5 t5_src 0 {{vdd}}
-rt5 t5_src t5 200
-vt4 t4_src 0 0
-rt4 t4_src t4 200
-vt3 t3_src 0 0
-rt3 t3_src t3 200
-vt2 t2_src 0 0
-rt2 t2_src t2 200
-vt1 t1_src 0 0
-rt1 t1_src t1 200
-vt0 t0_src 0 pwl(0 0 6u 0 6.001u {{vdd}})
-rt0 t0_src t0 200
-.save v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp)
+{code}
+.save {saved}
 .control
 set num_threads=1
-tran 0.5n 9u
+tran 0.5n {stop}
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp)
+wrdata top.dat {saved}
 .endc
 .end
 """
 
-CMP_DECK = """* trim bench, run 2: the comparator's input offset, one strobe a period while the input ramps
-* from -24 mV to +24 mV over 12 us (0.4 mV a strobe); each side through 50 ohm and the 1 kohm of the swap gate
+CMP_DECK = """* trim bench, run 2: the comparator's thresholds behind its swap gates, straight then crossed, each from a ramp of
+* the outputs' stand-in (through 50 ohm a side) that rises one step a strobe
 .include {header}
 .include {netlist}
+{corner}
+.include {root}/cells/korund_ladder.spice
 vdd vdd 0 {{vdd}}
+vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 0.05u 0 0.051u {{vdd}})
+ren en_src en 200
+xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb smp vdd 0 clkgen
+csmp smp 0 0.3p
+vcal cal_src 0 {{vdd}}
+rcal cal_src cal 200
+vswap swap_src 0 pwl(0 0 {swap_at} 0 {swap_edge} {{vdd}})
+rswap swap_src swap 200
+vcmpclk cmpclk_src 0 {{vdd}}
+rcmpclk cmpclk_src cmp_clk 200
 vcm c 0 0.9
-vrp rp c pwl(0 -0.012 0.1u -0.012 12.1u 0.012)
-vrn c rn pwl(0 -0.012 0.1u -0.012 12.1u 0.012)
-rop rp op 50
-ron rn on 50
-rgp op inp 1k
-rgn on inn 1k
-vclk clks 0 pulse(0 {{vdd}} 20n 1n 1n 44n 100n)
-rclk clks clk 50
-xc inp inn clk outp outn vdd 0 comparator
-cop outp 0 5f
-con outn 0 5f
-.save v(outp) v(inp) v(inn) v(clk)
+vrp rp c pwl({ramp})
+vrn c rn pwl({ramp})
+rop rp outp 50
+ron rn outn 50
+* the swap gates and the strobe gate as in the macro
+xiswap swap swapb vdd 0 korund_inv
+xist cal swapb sstb vdd 0 korund_nand2
+xist2 sstb sst vdd 0 korund_inv
+xisx cal swap ssxb vdd 0 korund_nand2
+xisx2 ssxb ssx vdd 0 korund_inv
+xsw_pp outp cmpp sst sstb vdd 0 tgate
+xsw_nn outn cmpn sst sstb vdd 0 tgate
+xsw_pn outp cmpn ssx ssxb vdd 0 tgate
+xsw_np outn cmpp ssx ssxb vdd 0 tgate
+xicc ph1 cmp_clk cclkb vdd 0 korund_nand2
+xicc2 cclkb cclk vdd 0 korund_inv
+xcmp cmpp cmpn cclk cmp_out cmp_outb vdd 0 comparator
+ccmp cmp_out 0 5f
+.save v(cmp_out) v(outp) v(outn) v(cclk)
 .control
 set num_threads=1
-tran 1n 12.1u 0 0.2n
+tran 1n {stop} 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata cmp.dat v(outp) v(inp) v(inn) v(clk)
+wrdata {name}.dat v(cmp_out) v(outp) v(outn) v(cclk)
 .endc
 .end
 """
+
+# Comparator thresholds: a coarse ramp over +/-15 mV (4.5 sigma of the comparator's offset) at 1 mV a strobe, then
+# a fine one over +/-0.6 mV about each coarse threshold at 0.05 mV a strobe, so the threshold is known to 0.025 mV.
+COARSE = (-15e-3, 15e-3, 30)
+FINE_SPAN, FINE_STEPS = 0.6e-3, 24
+RAMP_START = 0.2e-6
+
+NOISE_DECK = """* trim bench, run 3: input noise of the comparator in its integrating phase (.noise, an estimate)
+* The strobe is held high and the pair's drains are held near mid-swing by noiseless 10 kohm loads, the state the
+* pair integrates in before the latch regenerates; the input comes through the swap gate, whose noise counts.
+.include {header}
+.include {netlist}
+{corner}
+.options sparse
+vdd vdd 0 {{vdd}}
+vclk clk 0 {{vdd}}
+vcm c 0 0.9
+vin inp c dc 0 ac 1
+xsp inp cmpp vdd 0 vdd 0 tgate
+xsn c cmpn vdd 0 vdd 0 tgate
+xcmp cmpp cmpn clk outp outn vdd 0 comparator
+vhold hold 0 {{vdd - 0.6}}
+rhp xcmp.xp hold 10k noisy=0
+rhn xcmp.xn hold 10k noisy=0
+.control
+set num_threads=1
+noise v(xcmp.xp, xcmp.xn) vin dec 20 1e3 1e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def code_sources(segments):
+    """t5..t0 sources through 200 ohm for a list of (start time, code), the first at 0."""
+    lines = []
+    for bit in range(5, -1, -1):
+        points = []
+        for index, (start, code) in enumerate(segments):
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            if index:
+                points.append(f"{start + 1e-9:.6g} {level}")
+            else:
+                points.append(f"0 {level}")
+            if index + 1 < len(segments):
+                points.append(f"{segments[index + 1][0]:.6g} {level}")
+        lines.append(f"vt{bit} t{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"rt{bit} t{bit}_src t{bit} 200")
+    return "\n".join(lines)
 
 
 def ngspice(folder, name, text):
+    folder = os.path.abspath(folder)
     path = os.path.join(folder, name)
     with open(path, "w") as stream:
         stream.write(text)
@@ -110,55 +180,74 @@ def ngspice(folder, name, text):
         raise MeasureError(f"ngspice failed on {name}: {(bad or [f'exit code {done.returncode}'])[0]}")
 
 
-def macro_levels(path):
-    data = read_wrdata(path, ["v(adcp)", "v(adcbp)", "v(adcn)", "v(adcbn)", "v(smp)"])
-    t, smp = data["scale"], data["v(smp)"]
-    if smp.max() < 1.0:
-        raise MeasureError("smp never rose: the macro's clocks did not run")
-    x = adc_sample(data)
-    return {key: 1e3 * float(np.mean(held_between(t, x, smp, 0.5 * smp.max(), HOLD_DELAY, *window)))
-            for key, window in WINDOWS.items()}
+def macro_levels(path, windows):
+    data = read_wrdata(path, SAVED)
+    return window_levels(*adc_samples(data), windows)
 
 
-def comparator_offset(path):
-    """The differential input (mV) at the strobe on which outp first decides high, less half a ramp step."""
-    data = read_wrdata(path, ["v(outp)", "v(inp)", "v(inn)", "v(clk)"])
-    t = data["scale"]
-    level = 0.5 * data["v(clk)"].max()
-    rises = crossings(t, data["v(outp)"], level, rising=True)
-    rises = rises[rises > 0.15e-6]
-    if rises.size == 0:
-        raise MeasureError("the comparator never decided high over the ramp: offset beyond +/-24 mV")
-    strobes = crossings(t, data["v(clk)"], level, rising=True)
-    strobe = strobes[strobes < rises[0]][-1]
-    vin = float(sample_at(t, data["v(inp)"] - data["v(inn)"], strobe)[0])
-    return 1e3 * vin - 0.2
+def ramp_plan(ranges):
+    """(PWL text of one side, [(start, stop) of each ramp]) for ramps [(low, high, strobes)], differential volts.
+
+    Each ramp rises one step a 100 ns strobe period from RAMP_START, and the next starts 0.2 us after it ends."""
+    points, spans, start = [f"0 {ranges[0][0] / 2:.6g}"], [], RAMP_START
+    for low, high, strobes in ranges:
+        stop = start + strobes * 100e-9
+        points += [f"{start:.6g} {low / 2:.6g}", f"{stop:.6g} {high / 2:.6g}"]
+        spans.append((start, stop))
+        start = stop + 0.2e-6
+    return " ".join(points), spans
 
 
-def trim_code(levels, vos):
-    program = os.path.join(ROOT, "build", "rtl", "trim_model_tb.vvp")
-    if not os.path.exists(program):
-        raise MeasureError(f"{program} is not built (make rtl)")
-    args = [f"+v0_norm={levels['v32']}", f"+v0_cal={levels['v32']}", f"+lsb={levels['v32'] - levels['v33']}", f"+vos={vos}"]
-    done = subprocess.run(["vvp", "-n", program, *args], capture_output=True, text=True)
-    found = re.search(r"^trim_code = (\d+)$", done.stdout, re.M)
-    if done.returncode != 0 or not found or "ERROR" in done.stdout:
-        raise MeasureError(f"the trim controller's run failed: {done.stdout.strip()[-200:]}")
-    return int(found[1])
+def comparator_run(folder, header, netlist, corner, name, ranges):
+    """[(vin, high) of each ramp] from one run of the comparator behind its gates: straight, then crossed."""
+    ramp, spans = ramp_plan(ranges)
+    swap_at = spans[0][1] + 0.1e-6
+    ngspice(folder, f"{name}.sp", CMP_DECK.format(header=header, netlist=netlist, root=ROOT, corner=corner, name=name,
+                                                   ramp=ramp, swap_at=f"{swap_at:.6g}", swap_edge=f"{swap_at + 1e-9:.6g}",
+                                                   stop=f"{spans[-1][1]:.6g}"))
+    data = read_wrdata(os.path.join(folder, f"{name}.dat"), ["v(cmp_out)", "v(outp)", "v(outn)", "v(cclk)"])
+    times, vin, high = decisions(data["scale"], data["v(cmp_out)"], data["v(cclk)"], data["v(outp)"] - data["v(outn)"])
+    return [(vin[(times > start + 50e-9) & (times < stop - 50e-9)], high[(times > start + 50e-9) & (times < stop - 50e-9)])
+            for start, stop in spans]
+
+
+def comparator_thresholds(folder, header, netlist, corner=""):
+    """(vos0, vos1) in mV: the comparator's thresholds with straight and crossed gates, referred to its inputs."""
+    coarse = comparator_run(folder, header, netlist, corner, "cmp", [COARSE, COARSE])
+    t0 = threshold(*coarse[0], rising=True)
+    t1 = threshold(*coarse[1], rising=False)
+    fine = comparator_run(folder, header, netlist, corner, "cmpfine",
+                          [(t0 - FINE_SPAN, t0 + FINE_SPAN, FINE_STEPS), (t1 - FINE_SPAN, t1 + FINE_SPAN, FINE_STEPS)])
+    return 1e3 * threshold(*fine[0], rising=True), -1e3 * threshold(*fine[1], rising=False)
+
+
+def comparator_noise(path):
+    data = read_wrdata(path, ["inoise_spectrum"])
+    return 1e3 * integrated_noise(data["scale"], data["inoise_spectrum"], NOISE_STOP)
+
+
+def trim_sample(folder, header, netlist, corner="", seed=1):
+    """Figures of one trim at the header's corner (corner: extra deck lines, e.g. another .temp and vdd)."""
+    segments = [(0.0, 32), (8.0e-6, 33)]
+    ngspice(folder, "top.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner=corner,
+                                              saved=" ".join(SAVED), cal_at="5.5u", cal_edge="5.501u", code=code_sources(segments),
+                                              stop="10.5u"))
+    levels = macro_levels(os.path.join(folder, "top.dat"), WINDOWS)
+    lsb = levels["v32_cal"] - levels["v33_cal"]
+    if not 0.5 < lsb < 2.5:
+        raise MeasureError(f"one code moved the output by {lsb:.3f} mV: not a working trim DAC")
+    vos0, vos1 = comparator_thresholds(folder, header, netlist, corner)
+    ngspice(folder, "noise.sp", NOISE_DECK.format(header=header, netlist=netlist, corner=corner))
+    noise = comparator_noise(os.path.join(folder, "noise.dat"))
+    code = model_trim(PROGRAM, levels["v32"], levels["v32_cal"], lsb, vos0, vos1, noise, seed)
+    return {"offset_before_mv": levels["v32"], "offset_cal_mv": levels["v32_cal"], "lsb_mv": lsb,
+            "vos_mv": vos0, "vos_swap_mv": vos1, "noise_mv": noise, "code": code,
+            "offset_after_mv": levels["v32"] - lsb * (code - 32)}
 
 
 def main():
     folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    ngspice(folder, "top.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT))
-    levels = macro_levels(os.path.join(folder, "top.dat"))
-    lsb = levels["v32"] - levels["v33"]
-    if not 0.5 < lsb < 2.5:
-        raise MeasureError(f"one code moved the output by {lsb:.3f} mV: not a working trim DAC")
-    ngspice(folder, "cmp.sp", CMP_DECK.format(header=header, netlist=netlist))
-    vos = comparator_offset(os.path.join(folder, "cmp.dat"))
-    code = trim_code(levels, vos)
-    figures = {"offset_before_mv": levels["v32"], "offset_after_mv": levels["v32"] - lsb * (code - 32),
-               "code": code, "lsb_mv": lsb, "vos_mv": vos}
+    figures = trim_sample(folder, header, netlist, seed=int(os.environ.get("SIGNOFF_SEED", "1") or 1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,7 +5,8 @@
 * The inputs sit at vcm through 100 ohm a side throughout. Figures (schematic, benches/post_trim_transistor.py):
 *   offset_before_mv: output offset at the reset code 32, before the trim (ADC samples, 5.5 to 6.5 us, past the
 *   start-up transient); offset_after_mv: output offset with the fused code, cal low (ADC samples, 51 to 52.5 us);
-*   code: the trimmed code. The trim starts at 6.5 us and takes 32 + 2 x 6 x 32 clock periods (41.6 us).
+*   code: the trimmed code. The trim starts at 6.5 us and takes 32 + 2 x 6 x 32 clock periods (41.6 us), each
+*   decision the majority of the comparator's last 9 strobes in its 32 periods.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
@@ -44,12 +45,12 @@ rk2 k2 0 1meg
 rk1 k1 0 1meg
 rk0 k0 0 1meg
 
-.save v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp) v(done) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(cal)
+.save v(adcbp) v(adcbn) v(adcrbp) v(adcrbn) v(adcrefp) v(adcrefn) v(smp) v(done) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(cal)
 .tran 1n 52.6u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata adc.dat v(adcp) v(adcbp) v(adcn) v(adcbn) v(smp) v(done) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(cal)
+wrdata adc.dat v(adcbp) v(adcbn) v(adcrbp) v(adcrbn) v(adcrefp) v(adcrefn) v(smp) v(done) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(cal)
 .endc
 .end

@@ -14,7 +14,7 @@
 *   0.65 V common mode, ss_cold (limit 5 ns).
 * Kickback through a 1 kohm source: about 24 mV single-ended at the strobe's rising edge (mostly common mode:
 *   the tail node falls under the pair's Cgs), 4 to 8 mV differential, gone within about 2 ns; the reset edge
-*   kicks about 7 mV. The strobe must fall after ph1e (smp does), so that the reset kick is not sampled by
+*   kicks about 7 mV. The strobe must fall after ph1e (the late ph1 does), so that the reset kick is not sampled by
 *   integrator 2.
 * Noise (hand estimate, not simulated): 4kT gamma / gm of the pair over an integration time of about 1 ns gives
 *   about 0.2 to 0.3 mV rms at the input, above 0.06 mV: the controller takes a majority of strobes.

@@ -8,8 +8,8 @@
 * The ladder's integrators invert at DC (V3 = -Vin/2); the prefilter's outputs cross into integ1, so that
 * outp - outn = +(inp - inn)/2 at DC. The trim DAC's code above 32 drives the output negative (1.25 mV a code).
 * cal high: C4 samples vcm (the input pins stay connected) and the swap gates reach the comparator; swap low:
-* comparator inp = outp, swap high: crossed. The comparator strobes on smp (inside ph1) in periods where cmp_clk is
-* high, and cmp_out holds its decision (1: its inp above its inn) until the next strobe.
+* comparator inp = outp, swap high: crossed. The comparator strobes during ph1 in periods where cmp_clk is high,
+* and cmp_out holds its decision (1: its inp above its inn) until the next strobe.
 *
 * Ports: inp inn outp outn vcm clk smp en cal swap cmp_clk cmp_out t5 t4 t3 t2 t1 t0 vdd vss
 .subckt korund_ladder inp inn outp outn vcm clk smp en cal swap cmp_clk cmp_out t5 t4 t3 t2 t1 t0 vdd vss
@@ -36,8 +36,10 @@ xsw_nn outn cmpn sst sstb vdd vss tgate
 xsw_pn outp cmpn ssx ssxb vdd vss tgate
 xsw_np outn cmpp ssx ssxb vdd vss tgate
 
-* --- comparator, strobed by smp in periods where cmp_clk is high
-xicc smp cmp_clk cclkb vdd vss korund_nand2
+* --- comparator, strobed on ph1 in periods where cmp_clk is high
+* The strobe ends with the late ph1, after ph1e has fallen: the comparator's reset kick (about 7 mV on V3) then
+* comes after integ2's C9 has taken its sample of V3, so it cannot reach V2. smp falls before ph1e and would not.
+xicc ph1 cmp_clk cclkb vdd vss korund_nand2
 xicc2 cclkb cclk vdd vss korund_inv
 xcmp cmpp cmpn cclk cmp_out cmp_outb vdd vss comparator
 

@@ -6,10 +6,12 @@
 * at vcmi = 0.5 V during ph2); vcmi; vtrimp = 0.9 V and vtrimn = 0.45 V from the bias block's divider; vdd, vss.
 *
 * Code and sign. Offset binary: charge INTO sump per clock cycle (what the DAC's capacitors push into the node
-* during ph2) Qp = (code - 32) x 1.25 fC, into sumn Qn = -Qp. Code 32 (100000) = 0; code 0 = -40 fC;
-* code 63 = +38.75 fC per side. With the filter's DC gain V3d = -0.5 x Qd / C4 (Qd = Qp - Qn, C4 = 1.0 pF):
-*     V3d = -1.25 mV x (code - 32):  each code step UP moves the differential output (outp - outn) DOWN by
-*     1.25 mV; code 0 gives +40 mV, code 63 gives -38.75 mV. A positive output offset needs a higher code.
+* during ph2) Qp = (code - 32) x q, into sumn Qn = -Qp, with q = 1.40 fC at tt. Code 32 (100000) = 0. With the
+* filter's DC gain V3d = -0.5 x Qd / C4 (Qd = Qp - Qn, C4 = 1.0 pF):
+*     V3d = -LSB x (code - 32), LSB = 1.37 mV at tt: each code step UP moves the differential output
+*     (outp - outn) DOWN by one LSB; code 0 gives +32 LSB, code 63 gives -31 LSB. A positive output offset needs
+*     a higher code. The LSB is set above 1.25 mV so that 31 steps reach 40 mV at the weakest corner (ff_cold,
+*     whose MIM and wiring ratio give the least step) while the largest step stays under 1.5 mV.
 *
 * Circuit (one side; side n is the mirror):
 *   Bit i is 2^i unit capacitors Cu from a bottom-plate node b_i to the middle node m. Each cycle b_i moves
@@ -36,10 +38,12 @@
 *   Vr = vtrimp - vtrimn = 0.45 V. Direct units would be q / (2 Vr) = 1.39 fF: too small to match and draw.
 *   Cu: W = L = 2 um -> 9.245 fF. Array 64 Cu = 591.7 fF per side.
 *   Cm = 591.7 + 15 (cw_m estimate) + 2 (reset switch junction) = 609 fF.
-*   a needed = 1.25 fC / (2 x 0.45 V x 9.245 fF) = 0.1502 -> Ca = a Cm / (1 - a) = 107.5 fF: W = L = 7.18 um.
+*   For 1.25 fC a = 1.25 fC / (2 x 0.45 V x 9.245 fF) = 0.1502 (Ca = 107.5 fF) gave 1.18 to 1.24 mV over the
+*   corners and 31 steps reached only 36.7 mV at ff_cold. Ca = 123.2 fF (W = L = 7.70 um) gives a = 0.1683,
+*   1.12 times that step: about 1.32 mV at ff_cold (41 mV in 31 steps) and 1.39 mV at ss_hot.
 *   Capacitance on the summing node in ph2 (bottom plates on the references, m floating):
-*       Ca Cm / (Ca + Cm) = 91.3 fF, + x node 3 fF (estimate) + switch junctions ~1.5 fF + route 3 fF (estimate)
-*       = 99 fF = 3.7% of C7 (limit 10%, 270 fF). The bench measures it (cload_ff).
+*       Ca Cm / (Ca + Cm) = 102.6 fF, + x node 3 fF (estimate) + switch junctions ~1.5 fF + route 3 fF (estimate)
+*       = 110 fF = 4.1% of C7 (limit 10%, 270 fF). The bench measures it (cload_ff).
 *   Mismatch, unit: sigma(Cu)/Cu = 0.47% / sqrt(2.15 x 2.15 um^2) = 0.219%. The worst step is 31 -> 32, where
 *   every bit changes: step = a 2 Vr (C5 - C4 - C3 - C2 - C1 - C0), variance (32 + 31) sigma_u^2, so
 *       sigma(DNL) = sqrt(63) x 0.219% = 0.017 LSB per side, sqrt(126)/2 x 0.219% = 0.012 LSB differential
@@ -158,8 +162,8 @@ XMSn xn ph2e sumn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 * ---- capacitors: cap_mim_m3_1, unit W = L = 2 um = 9.245 fF; top plate (c0) on m, bottom plate (c1) on the
 * switched node; bit i is 2^i separate units (each unit draws its own mismatch, as drawn); offset cell one unit,
 * its bottom plate on tb (side p) or ta (side n) directly ----
-* Ca: W = L = 7.18 um = 107.5 fF, top plate on x (least parasitic on the summing node), bottom plate on m
-XCAp xp mp sky130_fd_pr__cap_mim_m3_1 W=7.18 L=7.18
+* Ca: W = L = 7.70 um = 123.2 fF, top plate on x (least parasitic on the summing node), bottom plate on m
+XCAp xp mp sky130_fd_pr__cap_mim_m3_1 W=7.70 L=7.70
 XCp5_1 mp bp5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCp5_2 mp bp5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCp5_3 mp bp5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -224,7 +228,7 @@ XCp1_1 mp bp1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCp1_2 mp bp1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCp0_1 mp bp0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCpo_1 mp tb sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCAn xn mn sky130_fd_pr__cap_mim_m3_1 W=7.18 L=7.18
+XCAn xn mn sky130_fd_pr__cap_mim_m3_1 W=7.70 L=7.70
 XCn5_1 mn bn5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCn5_2 mn bn5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCn5_3 mn bn5 sky130_fd_pr__cap_mim_m3_1 W=2 L=2

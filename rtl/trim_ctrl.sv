@@ -2,12 +2,12 @@
 // comparator's sign, once with the comparator's inputs straight and once swapped, so that the comparator's own
 // offset cancels in the mean of the two codes.
 //
-// Sequence (architecture, 'Trim'): on start, raise cal (the filter's input capacitors sample vcm) and wait N0
-// clock periods; with swap = 0 run a 6-bit SAR, one decision every N periods: the trial code drives the trim DAC,
-// the comparator is strobed (cmp_clk high for the last period of the window; the macro strobes on smp inside ph1)
-// and its decision is read at the end of that period. Repeat with swap = 1 and the decision inverted. Latch
-// K = (A + B + 1) >> 1 as trim_code, drive the DAC with it, drop cal and raise done. With fuse_valid the fused code
-// drives the DAC. Reset sets the DAC code to 32 (zero charge).
+// On start we raise cal (the filter's input capacitors sample vcm) and wait N0 clock periods. With swap = 0 a
+// 6-bit SAR runs, one decision every N periods: the trial code drives the trim DAC, and the comparator is
+// strobed in each of the window's last VOTES periods (the macro strobes inside ph1); the bit is kept when most of
+// those strobes said so, which divides the comparator's noise by about sqrt(2 VOTES / pi). The search repeats
+// with swap = 1 and the decision inverted, and K = (A + B + 1) >> 1 is latched as trim_code and drives the DAC
+// while cal drops and done rises. With fuse_valid the fused code drives the DAC; reset sets code 32.
 //
 // Signs: a code above 32 drives the filter's output negative. cmp_out = 1 says the comparator's inp is above its
 // inn. With swap = 0 that is outp above outn, so the code must rise: keep the trial bit. With swap = 1 the
@@ -15,7 +15,8 @@
 `timescale 1ns / 1ps
 module trim_ctrl #(
     parameter int N0 = 32,   // periods from cal rising to the first decision window's start
-    parameter int N  = 32    // periods per decision (the filter's settling after a code step)
+    parameter int N  = 32,   // periods per decision (the filter's settling after a code step)
+    parameter int VOTES = 9  // strobes a decision, the window's last periods; odd, at most N - 1
 ) (
     input  logic       clk,
     input  logic       rst_n,        // asynchronous reset, active low
@@ -38,8 +39,15 @@ module trim_ctrl #(
     logic [5:0] code_a;    // result of the straight pass
     logic       start_d;
     logic       window_end;
+    logic       strobed;   // the period that ends now had a strobe
+    logic [7:0] ones;      // strobes of this window that said the output is high
+    logic [7:0] ones_now;
+    logic       keep;      // the majority of this window's strobes
 
     assign window_end = (count == 8'(N - 1));
+    assign strobed    = (count >= 8'(N - VOTES));
+    assign ones_now   = ones + 8'(strobed && cmp_out);
+    assign keep       = (ones_now > 8'(VOTES / 2)) ^ swap;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,6 +62,7 @@ module trim_ctrl #(
             cmp_clk   <= 1'b0;
             done      <= 1'b0;
             start_d   <= 1'b0;
+            ones      <= '0;
         end else begin
             start_d <= start;
             cmp_clk <= 1'b0;
@@ -67,13 +76,14 @@ module trim_ctrl #(
                         count  <= '0;
                         bit_ix <= 3'd5;
                         sar    <= 6'd32;
+                        ones   <= '0;
                     end
                 end
                 WAIT0: begin
                     if (count == 8'(N0 - 1)) begin
                         state <= SEARCH;
                         count <= '0;
-                        cmp_clk <= (N == 1);
+                        cmp_clk <= (VOTES >= N);
                     end else begin
                         count <= count + 8'd1;
                     end
@@ -81,22 +91,23 @@ module trim_ctrl #(
                 SEARCH: begin
                     if (!window_end) begin
                         count   <= count + 8'd1;
-                        cmp_clk <= (count == 8'(N - 2));   // high during the window's last period
+                        ones    <= ones_now;
+                        cmp_clk <= (count >= 8'(N - VOTES - 1));   // high in the window's last VOTES periods
                     end else begin
                         count <= '0;
-                        cmp_clk <= (N == 1);
-                        // Decide the trial bit from the strobe of the period that ends now.
-                        if (!(cmp_out ^ swap)) sar[bit_ix] <= 1'b0;
+                        ones  <= '0;
+                        cmp_clk <= (VOTES >= N);
+                        if (!keep) sar[bit_ix] <= 1'b0;
                         if (bit_ix != 3'd0) begin
                             sar[bit_ix - 3'd1] <= 1'b1;
                             bit_ix <= bit_ix - 3'd1;
                         end else if (!swap) begin
-                            code_a <= (cmp_out ^ swap) ? sar : (sar & ~6'd1);
+                            code_a <= keep ? sar : (sar & ~6'd1);
                             swap   <= 1'b1;
                             bit_ix <= 3'd5;
                             sar    <= 6'd32;
                         end else begin
-                            trim_code <= 6'(({1'b0, code_a} + {1'b0, ((cmp_out ^ swap) ? sar : (sar & ~6'd1))} + 7'd1) >> 1);
+                            trim_code <= 6'(({1'b0, code_a} + {1'b0, (keep ? sar : (sar & ~6'd1))} + 7'd1) >> 1);
                             cal   <= 1'b0;
                             swap  <= 1'b0;
                             done  <= 1'b1;

@@ -1,0 +1,44 @@
+"""The drift bench (a signoff command bench): one mismatch sample trimmed at 27 C and 1.8 V, then read at its corner.
+
+A part is trimmed on the tester at room temperature and nominal supply, and its fused code then holds at every
+supply and temperature. So each sample is trimmed as the trim bench does (benches/trim_run.py: the macro, the
+comparator behind its swap gates and its .noise estimate, the search on the model) with the corner's process but
+27 C and 1.8 V, and the macro is then run at the corner's own supply and temperature with that code held and cal
+low. Figures: code, offset_trim_mv (model, at 27 C and 1.8 V), offset_drift_mv (schematic, the corner with the code
+held), drift_mv (their difference).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from trim_run import ROOT, SAVED, TOP_DECK, code_sources, macro_levels, ngspice, trim_sample   # noqa: E402
+
+ROOM = ".temp 27\n.param vdd=1.8"
+WINDOW = {"held": (4.7e-6, 5.5e-6)}
+
+
+def main():
+    folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    room = os.path.join(folder, "room")
+    os.makedirs(room, exist_ok=True)
+    trimmed = trim_sample(room, header, netlist, corner=ROOM, seed=seed)
+    code = trimmed["code"]
+
+    # the corner itself, the code held from the start and cal low all through
+    ngspice(folder, "held.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner="", saved=" ".join(SAVED),
+                                               cal_at="7u", cal_edge="7.001u", code=code_sources([(0.0, code)]),
+                                               stop="5.5u"))
+    held = macro_levels(os.path.join(folder, "top.dat"), WINDOW)["held"]
+    figures = {"code": code, "offset_trim_mv": trimmed["offset_after_mv"], "offset_drift_mv": held,
+               "drift_mv": held - trimmed["offset_after_mv"]}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
