@@ -65,8 +65,8 @@ xb3m lb3 lb1 vdd vss ph1 ph1b ph2 ph2b sw_leg i=-2u
 .save v(tb1) v(tb2) v(nb1) v(nb2) v(ph1) v(ph1b) v(vdd)
 + v(xb1p.vi) v(xb1p.vo) v(xb1m.vi) v(xb1m.vo) v(xb2p.vi) v(xb2p.vo) v(xb2m.vi) v(xb2m.vo)
 + v(xb3p.vi) v(xb3p.vo) v(xb3m.vi) v(xb3m.vo)
-+ v(xb1p.xb.g) v(xb1p.xb.t) v(xb1p.xb.b) v(xb1p.xb.p) v(xb1p.xb.x)
-+ v(xb3p.xb.g) v(xb3p.xb.t) v(xb3p.xb.b) v(xb3p.xb.p) v(xb3p.xb.x)
++ v(xb1p.xb.g) v(xb1p.xb.t) v(xb1p.xb.b) v(xb1p.xb.xcore.p) v(xb1p.xb.x)
++ v(xb3p.xb.g) v(xb3p.xb.t) v(xb3p.xb.b) v(xb3p.xb.xcore.p) v(xb3p.xb.x)
 .control
 set num_threads=1
 define mx(a, b) ((a) + (b) + abs((a) - (b)))/2
@@ -112,7 +112,7 @@ let vo = v({$k}.vo)
 let g = v({$k}.xb.g)
 let t = v({$k}.xb.t)
 let b = v({$k}.xb.b)
-let p = v({$k}.xb.p)
+let p = v({$k}.xb.xcore.p)
 let x = v({$k}.xb.x)
 let a = v(ph1)
 let ab = v(ph1b)

@@ -15,6 +15,22 @@
 *   - p follows b through mr (lvt, gate at vdd), so mp's gate-source voltage is t - b = vdd.
 * Ports: vin vout (switched), ph phb (the sampling phase and its complement), vdd vss.
 .subckt bootsw vin vout ph phb vdd vss
+xcore vin vout ph phb vdd vss t g b x bootsw_core
+* Well loads of the drawn switch (integ1's layout): they lower the boost. Area at 0.12 fF/um^2 (Magic's
+* coefficient for n-well to substrate and p-well to deep n-well) and the sidewalls at about 0.1 fF/um.
+* estimate: n-well of mt, mp, mq on t (17 um^2, 25 um of edge) and t's wiring
+cw_t t vss 5f
+* estimate: g's wiring over that n-well and the deep n-well ring
+cw_g g vss 2f
+* estimate: isolated p-well of ms and mi on b over the deep n-well (vdd), 26 um^2, 22 um of edge
+cw_b b vdd 6f
+* estimate: isolated p-well of mg2 on x, 10 um^2, 13 um of edge
+cw_x x vdd 3f
+.ends bootsw
+
+* bootsw_core: the devices alone, as drawn in integ1; the boosted nodes and the isolated wells are brought out for
+* the wrapper's well loads (the switches bench uses bootsw)
+.subckt bootsw_core vin vout ph phb vdd vss t g b x
 * main switch: W = 2 um, L = 0.15 with Vgs about 0.9 vdd and no body effect: about 0.5 kohm at ss_cold
 xms vin g vout b sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bottom plate to vin while on (charges only cb's bottom plate and the well)
@@ -35,4 +51,4 @@ xmg1 x phb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * bootstrap capacitor: 150 fF = 2 fF/um^2 (8.5 + 0.15)^2, about ten times the gate node's load; its bottom
 * plate (the larger parasitic) on b, which is always driven (vin or vss)
 xcb t b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-.ends bootsw
+.ends bootsw_core

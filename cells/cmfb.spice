@@ -16,6 +16,13 @@
 * Loads on each output: Cc 59 fF always, Cs 120 fF in ph1 (against C7 = 2.70 pF: 2.2% and 4.4%).
 *
 .subckt cmfb outp outn vcm vref cmfb ph1 ph1b ph2 ph2b vdd vss
+xcore outp outn vcm vref cmfb ph1 ph1b ph2 ph2b vdd vss cmfb_core
+* estimate: cmfb net across the OTA and the two capacitor pairs
+cw_cm cmfb vss 5f
+.ends cmfb
+
+* cmfb_core: the devices alone, as drawn in integ1 (undrawn integ2 and integ3 use cmfb)
+.subckt cmfb_core outp outn vcm vref cmfb ph1 ph1b ph2 ph2b vdd vss
 * Cc: continuous sense capacitors, top plate on the high-impedance cmfb node
 * Cc = 59 fF a side (2.2% of C7)
 xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
@@ -33,9 +40,7 @@ xs5 bp vcm  ph2 ph2b vdd vss cmfb_tg
 xs6 tp vref ph2 ph2b vdd vss cmfb_tg
 xs7 bn vcm  ph2 ph2b vdd vss cmfb_tg
 xs8 tn vref ph2 ph2b vdd vss cmfb_tg
-* estimate: cmfb net across the OTA and the two capacitor pairs
-cw_cm cmfb vss 5f
-.ends cmfb
+.ends cmfb_core
 
 * cmfb_tg: lvt transmission gate, nodes 0.5 to 1.15 V; Ron < 5 kohm at ss_cold (tau < 0.4 ns with Cs),
 * minimum sizes for the least charge injection (the two halves cancel in part)

@@ -26,8 +26,8 @@
 * --- OTA1 and its common-mode feedback. The OTA's inputs gp gn are ports of their own, which the parent joins to
 * the summing nodes sump sumn: the one place where the loop bench can break the differential loop to measure its
 * return ratio (R2). In the drawn block they are two labelled pieces of one net, joined at the top level.
-xota gp gn v1p v1n cmc vbp vbpc vbnc vbn vdd vss ota
-xcmfb v1p v1n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
+xota gp gn v1p v1n cmc ota_fn ota_fp vbp vbpc vbnc vbn vdd vss ota_core
+xcmfb v1p v1n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb_core
 
 * --- C7: integrating capacitors, outn -> inp and outp -> inn (negative feedback); bottom plate on the output
 xc7a sump v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
@@ -44,13 +44,13 @@ xic1 c1 c1b vdd vss integ1_inv
 
 * --- C4: input branch, samples on ph1, dumps on ph2 (inp side samples vinn, inn side samples vinp)
 xc4a r4a l4a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
-xs4a_in vinn l4a g1 g1b vdd vss bootsw
+xs4a_in vinn l4a g1 g1b vdd vss s4a_t s4a_g s4a_b s4a_x bootsw_core
 xs4a_cal vcm l4a c1 c1b vdd vss tgate
 xs4a_dump vcm l4a ph2 ph2b vdd vss tgate
 xs4a_rst r4a vcmi ph1e vss nsw
 xs4a_sum r4a sump ph2e vss nsw
 xc4b r4b l4b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
-xs4b_in vinp l4b g1 g1b vdd vss bootsw
+xs4b_in vinp l4b g1 g1b vdd vss s4b_t s4b_g s4b_b s4b_x bootsw_core
 xs4b_cal vcm l4b c1 c1b vdd vss tgate
 xs4b_dump vcm l4b ph2 ph2b vdd vss tgate
 xs4b_rst r4b vcmi ph1e vss nsw
@@ -80,39 +80,6 @@ xs6b_cm vcm l6b ph1 ph1b vdd vss tgate
 xs6b_sum r6b sumn ph2e vss nsw
 xs6b_rst r6b vcmi ph1e vss nsw
 
-* --- estimated wire loads (they leave once the block is drawn)
-* estimate: summing node: three right plates' wiring and the OTA input routing
-cw_sump sump vss 30f
-* estimate: as sump
-cw_sumn sumn vss 30f
-* estimate: output: C7's metal3 bottom plate (1400 um^2, about 0.04 fF/um^2) and routing to integ2 and the CMFB
-cw_v1p v1p vss 80f
-* estimate: as v1p
-cw_v1n v1n vss 80f
-* estimate: left plates (metal3 bottom plates of 10 U, 510 um^2) and switch wiring
-cw_l4a l4a vss 25f
-* estimate: as l4a
-cw_l4b l4b vss 25f
-* estimate: as l4a
-cw_l5a l5a vss 25f
-* estimate: as l4a
-cw_l5b l5b vss 25f
-* estimate: as l4a
-cw_l6a l6a vss 25f
-* estimate: as l4a
-cw_l6b l6b vss 25f
-* estimate: right plates (top plates, short wiring to two switches)
-cw_r4a r4a vss 8f
-* estimate: as r4a
-cw_r4b r4b vss 8f
-* estimate: as r4a
-cw_r5a r5a vss 8f
-* estimate: as r4a
-cw_r5b r5b vss 8f
-* estimate: as r4a
-cw_r6a r6a vss 8f
-* estimate: as r4a
-cw_r6b r6b vss 8f
 .ends integ1
 
 * Minimum-size static gates for the cal gating (they switch once a period; speed is not critical beyond 0.2 ns).

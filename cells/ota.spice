@@ -23,6 +23,20 @@
 * at every corner; 0.37 V step to 0.1% in 23 ns at ss_hot.
 *
 .subckt ota inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
+xcore inp inn outp outn cmfb fn fp vbp vbpc vbnc vbn vdd vss ota_core
+* estimate: folding nodes and outputs, routing of the drawn cell
+cw_fn fn vss 5f
+* estimate
+cw_fp fp vss 5f
+* estimate
+cw_on outn vss 10f
+* estimate
+cw_op outp vss 10f
+.ends ota
+
+* ota_core: the devices alone, as drawn in integ1; the folding nodes fn fp are brought out for the wrapper's
+* estimated wire loads (undrawn integ2 and integ3 use ota)
+.subckt ota_core inp inn outp outn cmfb fn fp vbp vbpc vbnc vbn vdd vss
 * tail: 32 fingers of the vbp diode; L = 0.5, Vdsat ~ 0.2 V at 2.8 uA/um; Vsd 0.56 V at ss_cold with the
 * inputs at 0.5 V (>= 0.15 V needed)
 xmt  tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.5  mult=32 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,16 +65,8 @@ xmpc2 outp vbpc pp  vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.5  mult=8 m=8 ad=1
 * = 0.26 V; L = 0.5 keeps the cmfb gate at ~0.5 pF so that the CM loop stays fast
 xmp1 pn   cmfb vdd  vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.5  mult=8 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmp2 pp   cmfb vdd  vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.5  mult=8 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* estimate: folding nodes and outputs, routing of the drawn cell
-cw_fn fn vss 5f
-* estimate
-cw_fp fp vss 5f
-* estimate
-cw_on outn vss 10f
-* estimate
-cw_op outp vss 10f
 * output compensation, 0.6 pF a side: slows the hold-phase loop (beta ~ 0.8, the faster loop) to ~120 MHz at
 * tt for >= 67 deg against the poles at dn and fn; the transfer loop keeps tau = 3.9 ns at ss_hot
 xcx1 outp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcx2 outn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-.ends ota
+.ends ota_core
