@@ -50,6 +50,12 @@
 *     > 3 us to charge them, vcmi not settled in 2 us.  1.5 pF and output mirrors of 2; gtp's cap to vcm.
 *   - vtrimp mirror at L = 0.35 then 0.5: CLM left vtrimp 10 to 15 mV high; at W = 24, L = 1 the 0.7 pF
 *     at px made it ring (Vr error 11 mV at ss_hot).  W = 16, L = 1 is the compromise.
+*   - vtrimp rang after a small kick, 8 to 16 % the other way (13.5 % at tt, 16.4 % at ff_cold, bench
+*     stability).  Cause: with xp2 = 4 x xp3 the local loop crossed over near the pole at px (0.7 pF of mirror
+*     gates on 1/gm of xp3).  A 2 pF feedforward cap from vtrimp to px damped it, but px then held each DAC
+*     dip and vtrimp overshot by 12 mV at the end of every phase.  Fix: xp2 = 2 x xp3 at the same current
+*     densities (xp1 and xp3 wider for 2.33 units), which halves the crossover against that pole: 3.8 to
+*     7.2 % after a kick, Vr within 1.0 mV of vcm/2 at the phase ends (tt).
 *
 .subckt bias en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd vss
 * ---- enable: en high runs; enb drives the NMOS pull-downs and the detector's pull-up
@@ -184,18 +190,19 @@ xdgt gt vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * vtrimn decoupling 1.86 pF: the DAC's 0.27 pC edge lifts it ~0.1 V, sunk at up to 4 Ib
 xdtrn vtrimn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- vtrimp buffer: the complementary super source follower (it only sources)
-* xp1 follows gtp; its current runs through the PMOS diode xp3, and xp2 (4 x xp3) sources 4 times that into
-* vtrimp against the fixed sink xpk (7 units, a mirror of one unit through xpkd): quiescent I1 = 1.4 units
-* in 28/20 of the replica's width (same density).  Output conductance = I(xpk)/(n UT) ~ 0.35 mS at tt;
-* a dip is sourced exponentially (xp1 x 4).  xp3/xp2 lvt W = 16, L = 1: px 1.29 V at tt, 1.01 V at ss_cold
-* (xp1 keeps 0.12 V, where its DIBL leaves vtrimp 11 mV low); shorter L gave CLM errors, wider ringing.
+* xp1 follows gtp; its current runs through the PMOS diode xp3, and xp2 (2 x xp3) sources twice that into
+* vtrimp against the fixed sink xpk (7 units, a mirror of one unit through xpkd): quiescent I1 = 2.33 units
+* in 46.7/20 of the replica's width (same density).  Output conductance ~ 0.3 mS at tt; a dip is sourced
+* exponentially (xp1 x 2).  xp3/xp2 lvt at L = 1 and 0.087 units/um: px 1.29 V at tt, 1.01 V at ss_cold
+* (xp1 keeps 0.12 V, where its DIBL leaves vtrimp 11 mV low); shorter L gave CLM errors.  A mirror gain of 2,
+* not 4, keeps the local loop's crossover at half the pole at px (the mirror's gates on 1/gm of xp3).
 * 1 pF on vtrimp: the follower recovers the large dip exponentially; a small node keeps the tail short.
 xpkb pkd vbp vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkd pkd pkd vss vss sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpk  vtrimp pkd vss vss sky130_fd_pr__nfet_01v8  w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1  px  gtp vtrimp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xp3  px  px  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2  vtrimp px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 mult=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp1  px  gtp vtrimp vss sky130_fd_pr__nfet_01v8_lvt w=46.7 l=2 ad=13.543 as=13.543 pd=93.98 ps=93.98
+xp3  px  px  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.7 l=1 ad=7.743 as=7.743 pd=53.98 ps=53.98
+xp2  vtrimp px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.7 l=1 mult=2 m=2 ad=7.743 as=7.743 pd=53.98 ps=53.98
 * replica diode on vcm: gtp = vcm + Vgs at the same density as xp1
 * its current (one unit, the copy of pkd) through an lvt PMOS mirror, which keeps its saturation within the
 * 0.15 V that gtp leaves below vdd at ss_cold
