@@ -3,12 +3,14 @@
 #   make test   what CI runs: builds the logic, runs the measurement tests, then signoff on every configuration
 SHELL := /bin/bash
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit demo test signoff pending trim-transistor clean
+.PHONY: all rtl layout unit demo test signoff pending trim-transistor drift-seeds crossings clean
 
-all: rtl
+all: rtl layout
 
 # The trim controller with the tester's fuse step, compiled for ngspice's d_cosim (Icarus).
 rtl: build/rtl/trim_cosim.vvp build/rtl/trim_model_tb.vvp
@@ -20,8 +22,15 @@ build/rtl/trim_model_tb.vvp: rtl/trim_ctrl.sv tb/trim_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/trim_model_tb.sv rtl/trim_ctrl.sv
 
+# integ1 drawn by its Magic script; the GDS stays in build/ (signoff/integ1.toml, and integ1 in signoff/korund.toml)
+layout: build/layout/integ1.gds
+build/layout/integ1.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
+	@test -s $@
+
 # Measurement code and the LDI mapping: short tests with known answers.
-unit:
+unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 demo: rtl
@@ -31,7 +40,7 @@ demo: rtl
 	@echo "plot: build/demo/tone.png"
 
 # signoff run on each configuration; every one must end in PASS or OPEN (all that fails is pending).
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -43,6 +52,18 @@ signoff: rtl
 SAMPLES ?= 2
 trim-transistor: rtl
 	signoff sim signoff/korund.toml trim_transistor --corner tt --samples $(SAMPLES)
+
+# The drift bench over 20 seeds at the three corners that its row names (CI runs two a corner): about 10 CPU-minutes
+# a seed and corner, so outside CI. Results in build/drift-seeds/spec.
+drift-seeds: rtl layout
+	signoff sim signoff/korund.toml drift --corner ss_hot,ss_cold,ff_cold --samples 20 --out build/drift-seeds
+
+# Each block's shortest bench at the crossings of the specification's ranges (signoff/crossings/crossings.toml),
+# outside CI; doc/crossings.md records the run.
+CROSS_CORNERS := ff_hot_low,ss_cold_rclow,ff_cold_rchigh
+CROSS_BENCHES := switches clk_phases comparator trimdac startup startup_en integ loop stability
+crossings: rtl layout
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
 
 pending:
 	@echo "== signoff/pending (rows not yet met, parts not yet built)"

@@ -1,0 +1,174 @@
+KORUND-LADDER review table
+==========================
+
+Each finding of the design reviews has a row here: the plan's review (R1 to R10), a second review of the plan (S1
+to S3) and the review of the first landing (L1 to L11). A row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row
+says otherwise; "CI run" is the clean-clone run of ``.ci/run`` named in the README, and a bench named alone is
+``signoff sim signoff/korund.toml BENCH`` at the corner given. Severity: high (a binding row fails or cannot fail),
+medium (a margin or a measurement is wrong), low (a figure is misread or unproven).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result
+   * - R1
+     - The trim DAC's charge per LSB was doubled and the trim residual and drift did not add up.
+     - high
+     - 1.25 fC per side per LSB planned; series-attenuated array on buffered references from a divider of vcm;
+       reset code 32; the LSB later raised for the range (L6).
+     - ``dacstep`` (rows dac_step_lo, dac_step_hi) at every corner; ``trimdac`` (dac_dnl, 20 seeds); ``trim``
+       (offset_trimmed, 20 seeds); ``drift`` (offset_drift).
+     - RESULT_R1
+   * - R2
+     - Phase margin planned in the transfer phase, where the hold phase is the worse loop.
+     - high
+     - The least margin of both phases with real loads; every other loop printed beside it.
+     - ``loop`` (ota_pm); ``stability`` (integ2, integ3, CM loops, bias loops, charge-step overshoot).
+     - RESULT_R2
+   * - R3
+     - The AC loop bench had no DC operating point.
+     - medium
+     - Bench-only bleeds; the frozen operating point compared with the clocked one within 10 mV.
+     - ``loop`` (loop_op); ``stability`` (its own op_err_mv); tests of post_loop.
+     - RESULT_R3
+   * - R4
+     - Transmission gates at 0.9 V do not conduct at ss_cold; the input pair's headroom.
+     - high
+     - lvt gates and a bootstrapped input switch on the signal side; NMOS switches at vcmi = 0.5 V on the
+       virtual-ground side; pfet_01v8_lvt input pair.
+     - ``switches`` (switch_ron) at every corner; the crossings.
+     - RESULT_R4
+   * - R5
+     - The transfer window can be shorter than 45 ns.
+     - high
+     - Gap and skew trimmed in clkgen; 50 +/- 2 % duty stated.
+     - ``clk_phases`` (clk_gap, clk_window at 48 and 52 % duty); ``integ`` (integ_window).
+     - RESULT_R5
+   * - R6
+     - settle_ns had no true final value, and a stuck integrator could pass.
+     - high
+     - The final value from a transfer phase held 1 us; no settling time unless the step is within 1 % of the
+       capacitor-ratio prediction (L2).
+     - ``integ``; tests of measure.settle (flat, stuck, swapped, kicked, NaN).
+     - RESULT_R6
+   * - R7
+     - The ADC's sampling instant was not at the macro's ports.
+     - high
+     - The macro exports smp; the ADC model and the comparator's strobe take their timing from the macro.
+     - ``tone`` at tt with the ADC on smp and once on CLK.
+     - RESULT_R7
+   * - R8
+     - The noise budget left out terms that decide the stretch SNDR.
+     - medium
+     - A noise-budget script over 0 to 500 kHz with every term, against .noise of one integrator.
+     - Comes with the real-number model.
+     - Not built yet (pending: noise_budget).
+   * - R9
+     - CI time had no budget; the estimate was about 300 core-minutes.
+     - medium
+     - A time table per bench from the CI run; levers taken where a figure moves by less than a tenth of its
+       margin.
+     - doc/bench-times.md from the CI run.
+     - RESULT_R9
+   * - R10
+     - A 20 MHz clock keeps the SC ratios but not the prefilter.
+     - medium
+     - Decided with the 20 MHz mode.
+     - clk20 and tone at ss_hot.
+     - Not built yet (pending: clk20).
+   * - S1
+     - The fused code's offset over temperature and supply was not shown.
+     - high
+     - A drift bench: each seed trimmed at 27 C and 1.8 V with the corner's process, the code held at the
+       corner's supply and temperature; a drift budget in the design notes.
+     - ``drift`` (offset_drift, two seeds at ss_hot, ss_cold, ff_cold).
+     - RESULT_S1
+   * - S2
+     - The ADC could sample after the output's valid phase.
+     - high
+     - smp falls before ph1e by at least 1 ns; every top-level figure read from the ADC model.
+     - ``clk_phases`` (smp_margin).
+     - RESULT_S2
+   * - S3
+     - The trim DAC's loading and its +/-40 mV range.
+     - high
+     - Vr = vcm/2 from buffered references; the array attenuated by a series capacitor; LSB raised (L6).
+     - ``dacstep`` (dac_range_lo, dac_range_hi gate at 40 mV); ``trimdac`` (lsb, carries).
+     - RESULT_S3
+   * - L1
+     - THD at ff_cold was made by the ADC model's read (charge of the top-plate gate), not by the filter.
+     - high
+     - RESULT_L1_FIX
+     - ``tone`` at every corner (thd_db from the samples, thd_out_db from the outputs 1 ns before smp falls);
+       the ADC model alone at ff_cold.
+     - RESULT_L1
+   * - L2
+     - The integrator step's initial value was read inside a kick (+4.45 % at ff_cold).
+     - medium
+     - Initial value read 1 ns before ph1e falls; guard tightened to 1 %.
+     - ``integ`` at every corner; a unit test with a kick at ph1's fall.
+     - RESULT_L2
+   * - L3
+     - The start-up row passed a bias that starts and collapses.
+     - high
+     - No start time unless every branch is still past its threshold at the end of the run.
+     - ``startup``, ``startup_en``; a unit test of a branch that falls back.
+     - RESULT_L3
+   * - L4
+     - The start-up benches used ideal CMFB phases, an ideal C7 and one OTA's load on the bias.
+     - medium
+     - Start-up of the bias with all its real loads, clocks from clkgen, kit capacitors.
+     - ``startup``, ``startup_en`` at every corner.
+     - RESULT_L4
+   * - L5
+     - offset_trimmed could not fail: the model's swap cancelled the comparator exactly, no noise, one strobe a
+       decision, and the transistor trim never ran.
+     - high
+     - The comparator's thresholds measured behind its swap gates in both states (coarse and fine ramps), seeded
+       per-strobe noise sized from .noise of the comparator, three windows (32 cal low, 32 cal high, 33 cal
+       high), each decision the majority of nine strobes in the controller.
+     - ``trim`` (20 seeds); ``make trim-transistor`` on seeds 1 and 2 beside the model's codes.
+     - RESULT_L5
+   * - L6
+     - The trim DAC could not reach +/-40 mV (36.7 mV at ff_cold).
+     - high
+     - The attenuating capacitor from 107.5 to 123.2 fF: LSB 1.12 times larger.
+     - ``dacstep`` (dac_range_lo, dac_range_hi at least 40 mV, steps 1.0 to 1.5 mV) at every corner.
+     - RESULT_L6
+   * - L7
+     - The comparator's reset kick reached V3 while integ2's C9 sampled it (the strobe ended on smp).
+     - medium
+     - The strobe is ph1 and cmp_clk, so it ends after ph1e has fallen.
+     - ``trim`` (its cal windows run with the comparator strobing every period).
+     - RESULT_L7
+   * - L8
+     - m= alone gave the MIM arrays and gates one unit's mismatch sigma.
+     - medium
+     - mult=N (MOS) or mf=N (cap_mim_m3_1) beside every m=N of a kit device.
+     - The mismatch rows (20 seeds).
+     - Done in every cell and bench; the mismatch rows of the CI run carry it.
+   * - L9
+     - The bootstrapped switch's margins lacked its well capacitances.
+     - medium
+     - RESULT_L9_FIX
+     - ``switches`` (switch_ron, bootsw_stress) at every corner.
+     - RESULT_L9
+   * - L10
+     - Measurement functions without known-answer, both-orders or garbled-input tests.
+     - medium
+     - Tests for every function named, in tests/ with inputs in tests/cases/.
+     - ``make unit``.
+     - RESULT_L10
+   * - L11
+     - The transistor response strayed from the ideal of its own capacitors by up to 0.8 dB at 2 MHz.
+     - medium
+     - RESULT_L11_FIX
+     - ``tone`` and ``response`` at every corner against model/ladder.py with the prefilter at that corner.
+     - RESULT_L11

@@ -148,3 +148,32 @@ pair, chosen by its bit, to one of two lines shared by both sides that toggle be
     after the bottom-plate ones (four inverters); a 0.5 ns RC delay instead (attempt 2, `signoff sim ... tone` at
     the four corners) made it worse: -60.7 dB at tt, -60.5 at ss_cold, -57.5 at ff_cold, since the bottom plates'
     parasitic then follows the kicked output for longer. Attempt 1 is kept; the row stays open (signoff/pending).
+
+## Trim, second round (cells/trimdac.spice, cells/korund_ladder.spice, rtl/trim_ctrl.sv, benches/trim_run.py)
+
+33. **The trim DAC fell short of +/-40 mV.** Symptom: 31 steps from code 32 to 63 reached 36.7 mV at ff_cold
+    (`dacstep`, first landing), where the MIM corner and the fixed wiring on the middle node give the least step.
+    Cause: an LSB of 1.25 mV is exactly 40 mV in 32 steps at typical, with nothing left for the corners. Fix: the
+    attenuating capacitor from 107.5 to 123.2 fF (a = 0.168 instead of 0.150), 1.12 times the step: 1.383 mV at
+    the output at tt (`trimdac`, 1.408 fC a side), 1.342 to 1.375 mV and range ends of +42.5 and -40.7 mV at ff_cold
+    (`dacstep` at ff_cold).
+34. **The comparator's reset kick reached V2.** Symptom: the strobe was smp and cmp_clk, and smp falls 1.2 to 2.4 ns
+    before ph1e, so the reset edge (7 mV on V3 through the swap gates) came while integ2's C9 still sampled V3.
+    Fix: the strobe is ph1 and cmp_clk, so it ends with the late ph1, after ph1e has fallen. The trim bench's cal
+    windows run with the comparator strobing every period, so its kick is inside the levels that the search uses.
+35. **One strobe a decision left the trim at the mercy of the comparator's noise.** Symptom: .noise of the comparator
+    in its integrating phase (the strobe held high, the pair's drains held near mid-swing by noiseless 10 kohm
+    loads, the input through a swap gate) gives 10.8 nV/rtHz, 0.218 mV rms over the 500 MHz noise bandwidth of a
+    1 ns integration (`trim` at tt, noise_mv), against the 0.06 mV that one strobe a decision needs. Fix: each
+    decision of the controller is the majority of the last nine strobes of its 32-period window, which divides
+    the noise by about sqrt(2 x 9 / pi) = 2.4, to 0.09 mV. The search's length is unchanged.
+36. **The comparator's threshold was known to half a ramp step.** Symptom: with a 0.5 mV step a strobe the nominal
+    comparator read -0.23 mV in both swap states (`trim` at tt): the ramp's phase, not an offset, and it moved the
+    model's code by 0.16 LSB. Fix: a coarse ramp of 1 mV a strobe over +/-15 mV, then a fine one of 0.05 mV a
+    strobe over +/-0.6 mV about each coarse threshold: -0.025 mV nominal, in the same 11.6 us of simulation.
+37. **The bits of the trim DAC did not add.** Symptom: with the references from the bias cell, the charge read at
+    code 31 lay 0.68 LSB from the sum of the single bits read before it (first version of the new `trimdac` bench,
+    codes 0, 1, 2, 4, 8, 16, 31). Cause: not isolated; the references' draw depends on the code and on the code
+    before it, so single-bit codes read in a row are not independent. Fix: no summing. The bench reads the steps
+    at the three major carries (15 to 16, 31 to 32, 47 to 48) directly, each code held two periods: 1.005, 1.019
+    and 1.003 LSB at tt.
