@@ -2,7 +2,7 @@
 
     python3 tools/results_table.py build/signoff/korund/spec/values.csv
 Prints one row per specification row: its limit, the value at each corner (the worst sample where a row has
-samples), and where the figure comes from (schematic or model). The README's table is pasted from this output.
+samples), and where the figure comes from (schematic, schematic with integ1 extracted, or model). The README's table is pasted from this output.
 """
 
 import csv
@@ -10,6 +10,9 @@ import sys
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MODEL_FIGURES = {"offset_trimmed"}   # computed on the model from transistor figures (benches/trim_run.py)
+# benches whose circuit holds no integ1: every other bench simulates integ1 as extracted from its layout
+FIGURE_SOURCES = {"trim.vos_mv": "schematic", "trim.noise_mv": "estimate from .noise, schematic"}
+BLOCK_BENCHES = {"switches", "clk_phases", "comparator", "trimdac", "dac_switches", "ota_ac", "prefilter"}
 
 
 def load_limits(path):
@@ -49,7 +52,9 @@ def main(argv):
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.3g} .. {max(found):.3g} ({len(found)})")
-        source = "model" if name in MODEL_FIGURES else "schematic"
+        bench = spec["figure"].split(".")[0]
+        source = ("model" if name in MODEL_FIGURES else FIGURE_SOURCES.get(spec["figure"])
+                  or ("schematic" if bench in BLOCK_BENCHES else "schematic, integ1 extracted"))
         print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     return 0
 
