@@ -14,10 +14,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from trim_run import ROOT, SAVED, TOP_DECK, code_sources, macro_levels, ngspice, trim_sample   # noqa: E402
+from trim_run import ROOT, SAVED, TOP_DECK, WINDOWS, code_sources, macro_levels, ngspice, trim_sample   # noqa: E402
 
 ROOM = ".temp 27\n.param vdd=1.8"
-WINDOW = {"held": (4.7e-6, 5.5e-6)}
+WINDOW = {"held": WINDOWS["v32"]}
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     # the corner itself, the code held from the start and cal low all through
     ngspice(folder, "held.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner="", saved=" ".join(SAVED),
                                                cal_at="7u", cal_edge="7.001u", code=code_sources([(0.0, code)]),
-                                               stop="5.5u"))
+                                               stop=f"{WINDOW['held'][1]:.6g}"))
     held = macro_levels(os.path.join(folder, "top.dat"), WINDOW)["held"]
     figures = {"code": code, "offset_trim_mv": trimmed["offset_after_mv"], "offset_drift_mv": held,
                "drift_mv": held - trimmed["offset_after_mv"]}

@@ -34,10 +34,17 @@ SAVED = ADC_NODES + ["v(smp)"]
 # noise is taken over the noise bandwidth of a 1 ns integrator, 1 / (2 x 1 ns).
 NOISE_STOP = 0.5e9
 
-# The macro's output still settles from its start-up by a few tenths of a millivolt at 4 us (the filter's slowest
-# mode, about 0.9 us), so the first window starts at 4.7 us; each later window follows its change by 1.7 us.
-WINDOWS = {"v32": (4.7e-6, 5.5e-6), "v32_cal": (7.2e-6, 8.0e-6), "v33_cal": (9.7e-6, 10.5e-6)}
+# Read windows of 0.5 us (five ADC samples), each change at the end of the window before it. The start-up rings out
+# with the filter's own modes (a 2.3 us period under a 0.63 us envelope), later at the ss corners than at tt, so the
+# first window waits until 4.8 us. The second window starts 1.0 us after cal rises, where the filter's step response
+# averages to its final value. The third starts 1.1 us after the code step and still holds about 3 % of its
+# overshoot, so lsb_mv reads 0.03 to 0.05 mV high, alike in every sample.
+WINDOWS = {"v32": (4.8e-6, 5.3e-6), "v32_cal": (6.3e-6, 6.8e-6), "v33_cal": (7.9e-6, 8.4e-6)}
+CAL_AT = WINDOWS["v32"][1]
+CODE_AT = WINDOWS["v32_cal"][1]
 
+# The print step of 5 ns is also ngspice's largest time step. The macro's time steps are then set by its clock
+# edges alone; a 0.5 ns step doubled the run's CPU time and moved every level alike by less than 0.03 mV.
 TOP_DECK = """* trim bench, run 1: the macro at code 32 (cal low, then high) and code 33 (cal high)
 .include {header}
 .include {netlist}
@@ -56,7 +63,7 @@ rcmpclk cmpclk_src cmp_clk 200
 .save {saved}
 .control
 set num_threads=1
-tran 0.5n {stop}
+tran 5n {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat {saved}
@@ -228,10 +235,10 @@ def comparator_noise(path):
 
 def trim_sample(folder, header, netlist, corner="", seed=1):
     """Figures of one trim at the header's corner (corner: extra deck lines, e.g. another .temp and vdd)."""
-    segments = [(0.0, 32), (8.0e-6, 33)]
+    segments = [(0.0, 32), (CODE_AT, 33)]
     ngspice(folder, "top.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner=corner,
-                                              saved=" ".join(SAVED), cal_at="5.5u", cal_edge="5.501u", code=code_sources(segments),
-                                              stop="10.5u"))
+                                              saved=" ".join(SAVED), cal_at=f"{CAL_AT:.6g}", cal_edge=f"{CAL_AT + 1e-9:.6g}",
+                                              code=code_sources(segments), stop=f"{WINDOWS['v33_cal'][1]:.6g}"))
     levels = macro_levels(os.path.join(folder, "top.dat"), WINDOWS)
     lsb = levels["v32_cal"] - levels["v33_cal"]
     if not 0.5 < lsb < 2.5:
