@@ -50,20 +50,22 @@ signoff: rtl layout
 # CI (the trim bench there takes the search to the model). SAMPLES mismatch samples at tt; results in
 # build/signoff/korund.sim.trim_transistor/spec.
 SAMPLES ?= 2
+# parallel ngspice runs of the hand targets (one thread each)
+JOBS ?= 4
 trim-transistor: rtl
 	signoff sim signoff/korund.toml trim_transistor --corner tt --samples $(SAMPLES)
 
 # The drift bench over 20 seeds at the three corners that its row names (CI runs two a corner): about 10 CPU-minutes
 # a seed and corner, so outside CI. Results in build/drift-seeds/spec.
 drift-seeds: rtl layout
-	signoff sim signoff/korund.toml drift --corner ss_hot,ss_cold,ff_cold --samples 20 --out build/drift-seeds
+	signoff sim signoff/korund.toml drift --corner ss_hot,ss_cold,ff_cold --samples 20 -j $(JOBS) --out build/drift-seeds
 
 # Each block's shortest bench at the crossings of the specification's ranges (signoff/crossings/crossings.toml),
 # outside CI; doc/crossings.md records the run.
 CROSS_CORNERS := ff_hot_low,ss_cold_rclow,ff_cold_rchigh
 CROSS_BENCHES := switches clk_phases comparator trimdac startup startup_en integ loop stability
 crossings: rtl layout
-	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
 
 pending:
 	@echo "== signoff/pending (rows not yet met, parts not yet built)"

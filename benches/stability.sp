@@ -2,7 +2,8 @@
 * The three integrators as the top level joins them (benches/ladder_harness.inc), frozen in each phase by holding CLK
 * (low = ph2, high = ph1), with the DC bleeds, latch pull-ups and operating-point check of benches/loop.sp (R3):
 * 10 Gohm across each feedback capacitor, 100 Mohm from each summing node to the common-mode level that it holds at
-* the end of that phase in the clocked run, and each CMFB node fed through 10 Mohm from a copy of its own law.
+* the end of that phase in the clocked run, and each CMFB node fed through 10 Mohm from a copy of its own law, offset
+* by its departure from that law at the end of that phase in the clocked run.
 * A clocked run (2.15 us) gives the operating points to compare, and at 1.62 us steps the charge on the three CMFB nodes
 * (5 fC each, 13 to 14 mV of output common mode) for the common-mode recovery. In each frozen phase, AC runs break
 * OTA2's and OTA3's loops at their gates with a Middlebrook probe, and a transient then applies one disturbance at a
@@ -18,7 +19,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param clk_lo=0 clk_hi=1
-.param vz2=0 iz2=0 vz3=0 iz3=0 sumcm1=0.5 sumcm2=0.5 sumcm3=0.5
+.param vz2=0 iz2=0 vz3=0 iz3=0 sumcm1=0.5 sumcm2=0.5 sumcm3=0.5 ocm1=0 ocm2=0 ocm3=0
 .param t_dm13=1 t_dm2=1 t_ocm=1 t_cmi=1 t_trn=1 t_trp=1 t_gc=1 t_gt=1 t_gn=1 t_cmc=1
 .include ladder_harness.inc
 
@@ -48,11 +49,11 @@ rc2p s2p sb2 100meg
 rc2n s2n sb2 100meg
 rc3p s3p sb3 100meg
 rc3n s3n sb3 100meg
-bcm1 cmt1 0 v = v(vref) + (v(v1p) + v(v1n))/2 - v(vcm)
+bcm1 cmt1 0 v = v(vref) + (v(v1p) + v(v1n))/2 - v(vcm) + ocm1
 rcm1 cmt1 xi1.cmc 10meg
-bcm2 cmt2 0 v = v(vref) + (v(v2p) + v(v2n))/2 - v(vcm)
+bcm2 cmt2 0 v = v(vref) + (v(v2p) + v(v2n))/2 - v(vcm) + ocm2
 rcm2 cmt2 xi2.cmc 10meg
-bcm3 cmt3 0 v = v(vref) + (v(v3p) + v(v3n))/2 - v(vcm)
+bcm3 cmt3 0 v = v(vref) + (v(v3p) + v(v3n))/2 - v(vcm) + ocm3
 rcm3 cmt3 xi3.cmc 10meg
 
 * differential charge steps: 50 fF from +-0.4 V steps, 20 fC a side
@@ -139,6 +140,23 @@ set c3ph1 = $&c3_ph1
 set c1ph2 = $&c1_ph2
 set c2ph2 = $&c2_ph2
 set c3ph2 = $&c3_ph2
+* each CMFB node's departure from its law at the phase's end (switch charge and, hot, leakage), which the frozen
+* phase's feed keeps, so that the outputs' common mode sits where the clocked run leaves it
+let law1 = v(xi1.cmc) - v(vref) - (v(v1p) + v(v1n))/2 + v(vcm)
+let law2 = v(xi2.cmc) - v(vref) - (v(v2p) + v(v2n))/2 + v(vcm)
+let law3 = v(xi3.cmc) - v(vref) - (v(v3p) + v(v3n))/2 + v(vcm)
+meas tran o1_ph1 find law1 at=$&tr_ph1
+meas tran o2_ph1 find law2 at=$&tr_ph1
+meas tran o3_ph1 find law3 at=$&tr_ph1
+meas tran o1_ph2 find law1 at=$&tr_ph2
+meas tran o2_ph2 find law2 at=$&tr_ph2
+meas tran o3_ph2 find law3 at=$&tr_ph2
+set o1ph1 = $&o1_ph1
+set o2ph1 = $&o2_ph1
+set o3ph1 = $&o3_ph1
+set o1ph2 = $&o1_ph2
+set o2ph2 = $&o2_ph2
+set o3ph2 = $&o3_ph2
 alterparam t_cmc=1
 
 * ph2 frozen (CLK low)
@@ -147,6 +165,9 @@ alterparam clk_hi=0
 alterparam sumcm1=$c1ph2
 alterparam sumcm2=$c2ph2
 alterparam sumcm3=$c3ph2
+alterparam ocm1=$o1ph2
+alterparam ocm2=$o2ph2
+alterparam ocm3=$o3ph2
 reset
 op
 print v(v1p) v(v1n) v(s1p) v(s1n) v(xi1.cmc) v(v2p) v(v2n) v(s2p) v(s2n) v(xi2.cmc) v(v3p) v(v3n) v(s3p) v(s3n) v(xi3.cmc) v(ph1e) v(ph2e) > stab_op_ph2.txt
@@ -200,6 +221,9 @@ alterparam clk_hi=1
 alterparam sumcm1=$c1ph1
 alterparam sumcm2=$c2ph1
 alterparam sumcm3=$c3ph1
+alterparam ocm1=$o1ph1
+alterparam ocm2=$o2ph1
+alterparam ocm3=$o3ph1
 reset
 op
 print v(v1p) v(v1n) v(s1p) v(s1n) v(xi1.cmc) v(v2p) v(v2n) v(s2p) v(s2n) v(xi2.cmc) v(v3p) v(v3n) v(s3p) v(s3n) v(xi3.cmc) v(ph1e) v(ph2e) > stab_op_ph1.txt

@@ -105,7 +105,8 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
    * - L1
      - THD at ff_cold was made by the ADC model's read (charge of the top-plate gate), not by the filter.
      - high
-     - RESULT_L1_FIX
+     - The ADC model converts the charge on its isolated bottom plates, read 6 ns after smp falls with its top
+       plates at vcm, over the gain of a second copy of the model that samples a known signal.
      - ``tone`` at every corner (thd_db from the samples, thd_out_db from the outputs 1 ns before smp falls);
        the ADC model alone at ff_cold.
      - RESULT_L1
@@ -157,7 +158,8 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
    * - L9
      - The bootstrapped switch's margins lacked its well capacitances.
      - medium
-     - RESULT_L9_FIX
+     - The boosted and isolated-well nodes carry their well capacitances, estimated from integ1's drawn wells
+       (the wrapper ``bootsw``).
      - ``switches`` (switch_ron, bootsw_stress) at every corner.
      - RESULT_L9
    * - L10
@@ -169,6 +171,8 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
    * - L11
      - The transistor response strayed from the ideal of its own capacitors by up to 0.8 dB at 2 MHz.
      - medium
-     - RESULT_L11_FIX
-     - ``tone`` and ``response`` at every corner against model/ladder.py with the prefilter at that corner.
+     - None needed in the circuit: the gaps are shown beside the ideal response of the realised capacitors with
+       the prefilter at each corner, and explained in the design notes.
+     - ``tone`` and ``response`` at every corner against model/ladder.py with the prefilter at that corner
+       (doc/hand-runs.md).
      - RESULT_L11

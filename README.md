@@ -94,4 +94,4 @@ locked limits (`signoff/korund.limits.toml`). Its last line is the verdict, and 
 
 cells/ (one block a file), benches/ (ngspice decks and their post scripts), measure/ (measurement code),
 model/ (the LDI mapping), rtl/ (logic), tb/ (logic benches), tests/ (unit tests, cases, faults), signoff/
-(configuration, locked limits, open items), doc/ (review table, design notes, bench times, conventions), tools/.
+(configuration, locked limits, open items), doc/ (review table design_review.rst, design notes, bench times, hand runs, conventions), tools/.

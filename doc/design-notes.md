@@ -119,29 +119,29 @@ pair, chosen by its bit, to one of two lines shared by both sides that toggle be
     made the reset start at the fall of smp instead of 10 ns later. Fix: two inversions.
 31. **Bench run time.** Symptom: `integ` took 8 min at tt with a 0.05 ns time step (155 000 points). Cause:
     ngspice's largest step defaults to the printing step. Fix: 0.25 ns; settle_ns moved from 17.04 to 16.94 ns.
-27. **The ADC model added 0.3 dB of gain.** Symptom: `tone` at tt read -5.86 dB from the ADC's samples while the
+32. **The ADC model added 0.3 dB of gain.** Symptom: `tone` at tt read -5.86 dB from the ADC's samples while the
     outputs themselves (read 1 ns before smp falls) gave -6.16 dB (a debug run saving both). Cause: the ADC model's
     top-plate transmission gate opened last and its signal-dependent channel charge landed on the sample. Fix: the ADC
     model samples on its bottom plates, which open first: `tone` now reads -6.03 dB, THD -82.6 dB.
-28. **The trim's offset seemed to depend on cal by up to 1 mV.** Symptom: in `trim` at tt the offset at code 32 with
+33. **The trim's offset seemed to depend on cal by up to 1 mV.** Symptom: in `trim` at tt the offset at code 32 with
     cal low (read at 3 to 3.5 us) and with cal high (5 to 5.5 us) differed by -1.0 to +0.6 mV over four samples.
     Cause: not cal but time: a rerun of one sample with cal held low read the same -0.607 mV at 4.5 us; the output was
     still settling from the start-up transient (-4.4 mV at 2 us). Fix: offsets are read after 5.2 us.
-29. **The trim DAC's steps read 0.88 and 1.21 mV** in `dacstep` at tt, whose steps were taken between windows 11 us
+34. **The trim DAC's steps read 0.88 and 1.21 mV** in `dacstep` at tt, whose steps were taken between windows 11 us
     apart. Cause: the same settling, read into one of the windows. Fix: each step is read between neighbouring
     windows (32 -> 31 -> 32 -> 33), all after 6.7 us.
-30. **settle_ns refused at ff_cold**: "the step is 0.2405 V where the capacitor ratios give 0.2705 V" (`signoff run`,
+35. **settle_ns refused at ff_cold**: "the step is 0.2405 V where the capacitor ratios give 0.2705 V" (`signoff run`,
     integ at ff_cold). Cause: the initial value was read at the half-swing of ph2's rise, but the switches conduct
     well before it, and at ff_cold V1 had already moved 11 % of its step. The trace itself held the right step
     (0.2704 V). Fix: the initial value is read 1 ns before the first of ph2 and ph2e rises (measure.settle takes a
     `before` time); the settling time still counts from the later rise. Open: read so, the step exceeds the ratio's
     prediction by 1.2 to 4.5 % over the corners (4.5 % at ff_cold, against a bound of 5 %); the cause is not yet found.
-31. **The loop bench's frozen operating point was 9 to 23 mV off** at tt, ss_hot and ff_cold (`signoff run`, loop).
+36. **The loop bench's frozen operating point was 9 to 23 mV off** at tt, ss_hot and ff_cold (`signoff run`, loop).
     Cause: with the clock running, switch charge leaves the summing nodes 1 to 8 mV off vcmi, and at ss_hot leakage
     overpowered a 1 Gohm bleed. Fix: 100 Mohm bleeds to the common-mode level that the summing nodes hold at the end
     of that phase in the bench's own clocked run, and pull-ups on the new clock generator's enable latches: 4.0 and
     6.5 mV at tt and ff_cold.
-32. **THD -57.9 dB at ff_cold** (`signoff run`, tone; -63.5 at ss_cold, -65.2 at ss_hot, -82.8 at tt). The outputs
+37. **THD -57.9 dB at ff_cold** (`signoff run`, tone; -63.5 at ss_cold, -65.2 at ss_hot, -82.8 at tt). The outputs
     themselves, read 1 ns before smp falls, carry HD3 of -73.7 dB at ff_cold; the ADC model's samples carry -58.5 dB
     (a debug run at ff_cold saving both), and the outputs are kicked within 0.2 to 0.5 ns of smp's fall. So the
     distortion enters at the ADC model's sampling instant. Attempt 1: the top-plate switches opened about 0.05 ns
@@ -151,29 +151,80 @@ pair, chosen by its bit, to one of two lines shared by both sides that toggle be
 
 ## Trim, second round (cells/trimdac.spice, cells/korund_ladder.spice, rtl/trim_ctrl.sv, benches/trim_run.py)
 
-33. **The trim DAC fell short of +/-40 mV.** Symptom: 31 steps from code 32 to 63 reached 36.7 mV at ff_cold
+38. **The trim DAC fell short of +/-40 mV.** Symptom: 31 steps from code 32 to 63 reached 36.7 mV at ff_cold
     (`dacstep`, first landing), where the MIM corner and the fixed wiring on the middle node give the least step.
     Cause: an LSB of 1.25 mV is exactly 40 mV in 32 steps at typical, with nothing left for the corners. Fix: the
     attenuating capacitor from 107.5 to 123.2 fF (a = 0.168 instead of 0.150), 1.12 times the step: 1.383 mV at
     the output at tt (`trimdac`, 1.408 fC a side), 1.342 to 1.375 mV and range ends of +42.5 and -40.7 mV at ff_cold
     (`dacstep` at ff_cold).
-34. **The comparator's reset kick reached V2.** Symptom: the strobe was smp and cmp_clk, and smp falls 1.2 to 2.4 ns
+39. **The comparator's reset kick reached V2.** Symptom: the strobe was smp and cmp_clk, and smp falls 1.2 to 2.4 ns
     before ph1e, so the reset edge (7 mV on V3 through the swap gates) came while integ2's C9 still sampled V3.
     Fix: the strobe is ph1 and cmp_clk, so it ends with the late ph1, after ph1e has fallen. The trim bench's cal
     windows run with the comparator strobing every period, so its kick is inside the levels that the search uses.
-35. **One strobe a decision left the trim at the mercy of the comparator's noise.** Symptom: .noise of the comparator
+40. **One strobe a decision left the trim at the mercy of the comparator's noise.** Symptom: .noise of the comparator
     in its integrating phase (the strobe held high, the pair's drains held near mid-swing by noiseless 10 kohm
     loads, the input through a swap gate) gives 10.8 nV/rtHz, 0.218 mV rms over the 500 MHz noise bandwidth of a
     1 ns integration (`trim` at tt, noise_mv), against the 0.06 mV that one strobe a decision needs. Fix: each
     decision of the controller is the majority of the last nine strobes of its 32-period window, which divides
     the noise by about sqrt(2 x 9 / pi) = 2.4, to 0.09 mV. The search's length is unchanged.
-36. **The comparator's threshold was known to half a ramp step.** Symptom: with a 0.5 mV step a strobe the nominal
+41. **The comparator's threshold was known to half a ramp step.** Symptom: with a 0.5 mV step a strobe the nominal
     comparator read -0.23 mV in both swap states (`trim` at tt): the ramp's phase, not an offset, and it moved the
     model's code by 0.16 LSB. Fix: a coarse ramp of 1 mV a strobe over +/-15 mV, then a fine one of 0.05 mV a
     strobe over +/-0.6 mV about each coarse threshold: -0.025 mV nominal, in the same 11.6 us of simulation.
-37. **The bits of the trim DAC did not add.** Symptom: with the references from the bias cell, the charge read at
+42. **The bits of the trim DAC did not add.** Symptom: with the references from the bias cell, the charge read at
     code 31 lay 0.68 LSB from the sum of the single bits read before it (first version of the new `trimdac` bench,
     codes 0, 1, 2, 4, 8, 16, 31). Cause: not isolated; the references' draw depends on the code and on the code
     before it, so single-bit codes read in a row are not independent. Fix: no summing. The bench reads the steps
     at the three major carries (15 to 16, 31 to 32, 47 to 48) directly, each code held two periods: 1.005, 1.019
     and 1.003 LSB at tt.
+
+## Corners, start-up and measurement, second round
+
+43. **THD at ff_cold was the ADC model's, not the filter's** (note 37). Cause: the model converted the voltage on
+    its top plates, and the top-plate gate's channel charge, which depends on the signal, landed on the sample.
+    Fix: the model converts what a SAR ADC converts, the charge held on its isolated bottom plates, read 6 ns after
+    smp falls, once the top plates are driven to vcm; its gain is taken from a second copy of the model that samples
+    a known signal, so the filter's gain is not mixed with the ADC's. The tone bench prints THD from the samples
+    and from the outputs read 1 ns before smp falls. `tone` at the four corners, schematic integ1: THD -84.6, -73.8,
+    -80.3 and -82.6 dB (tt, ss_hot, ss_cold, ff_cold); the ADC model alone -83.3, -91.4, -79.7 and -102 dB.
+44. **The integrator's step was 1.2 to 4.5 % above the capacitor ratio** (note 35). Cause: the initial value was
+    read at ph2's rise, where the kick of ph1e's fall still rang on V1. Fix: the initial value is read 1 ns before
+    ph1e falls, the guard is 1 %, and a unit test feeds a trace with a kick at that fall. `integ` at the four
+    corners, schematic integ1: -0.056 to -0.076 %. With the extracted integ1 it reads -0.54 % at tt (the
+    capacitance that the drawing adds at the summing nodes costs loop gain; `integ` at tt on korund.toml).
+45. **The start-up row passed a bias that started and collapsed, with a fraction of its load.** Fix: no start time
+    unless every branch is still past its threshold at the end of the run; the bias drives all its real loads (three
+    OTAs and CMFBs, the buffered references, the trim DAC and the switch gates), clocks come from clkgen and every
+    capacitor is the kit's. `startup`: 0.75, 0.85, 1.40 and 0.65 us; `startup_en`: 1.21, 1.44, 1.62 and 1.08 us
+    (tt, ss_hot, ss_cold, ff_cold, schematic).
+46. **vtrimp rang after a small kick** (`stability`, first version: 13.5 % at tt, 16.4 % at ff_cold). Cause: with
+    the output mirror of the super source follower at 4 times its diode, the local loop crossed over near the pole
+    that the mirror's gates make at px. A 2 pF capacitor from vtrimp to px damped it, but px then held each DAC dip
+    and vtrimp ended every phase 12 mV high. Fix: a mirror of 2 at the same current densities (cells/bias.spice):
+    3.7 % in ph1 and 5.4 % in ph2 at tt, Vr within 1.0 mV of vcm/2 at the phase ends.
+47. **The bootstrapped switch's margins left out its wells.** Fix: the boosted nodes carry their n-well
+    capacitance (an estimate from the drawn well areas, in the wrapper `bootsw`; integ1's drawing carries its own).
+    `switches`: Ron and the largest gate voltage recomputed at every corner (switch_ron, bootsw_stress).
+
+## Drift budget
+
+The trimmed offset must stay within +/-2 mV at every corner with the code found at 27 C and 1.8 V. We share the
+2 mV so:
+
+| Part | Share | Source |
+|---|---|---|
+| Quantisation | 1.4 mV | the rounded mean of two 6-bit searches leaves at most one LSB (1.34 to 1.41 mV over the corners, `dacstep`, `trimdac`) |
+| Comparator noise | 0.27 mV | three times 0.09 mV, the noise of one decision (majority of nine strobes of 0.218 mV rms each, `trim`, estimate from .noise) |
+| Drift | 0.33 mV | what is left for the offset's change with supply and temperature at a held code |
+
+The comparator's own offset cancels in the mean of the straight and swapped searches and takes no share. The drift
+bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit at ff_cold, schematic.
+
+## Crossings
+
+48. **The stability bench refused its own operating point at ff_hot_low** (ff, 1.71 V, 105 C; `make crossings`):
+    "the frozen operating point is 16.6 mV from the clocked one". Cause: in the clocked run integ3's output common
+    mode sat 18 mV below vcm at the end of ph2 (switch charge and hot leakage on the floating CMFB node), while the
+    frozen phase fed that node from its ideal law and so held the outputs at vcm. Fix: each CMFB node's feed keeps
+    the departure from its law that the clocked run shows at the end of that phase, as the summing nodes' bleeds
+    already did: 6.6 mV at ff_hot_low, 3.8 mV at tt (`signoff sim signoff/crossings/crossings.toml stability`).
