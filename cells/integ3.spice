@@ -51,6 +51,14 @@ xs12b_cm vcm l12b ph1 ph1b vdd vss tgate
 xs12b_sum r12b sumn ph2e vss nsw
 xs12b_rst r12b vcmi ph1e vss nsw
 
+* --- output load: 8.5 x 8.5 um MIM a side (about 0.15 pF). In ph2, C12 in parallel with C13 makes OTA3's loop
+* the fastest in the macro (148 MHz at ss, 1.71 V, -40 C with low MIM and resistors); a charge step then settled V3
+* before V2 had come back from the dip that the same step puts on it through C11, and V2's return carried V3 12.6 %
+* past its final value. With this load the two recoveries overlap: 8.2 % there, 2.6 % at ff, 1.71 V, 105 C
+* (stability bench on signoff/crossings/crossings.toml).
+xcl3p v3p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcl3n v3n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
 * --- estimated wire loads
 * estimate: summing node
 cw_sump sump vss 25f

@@ -205,6 +205,18 @@ pair, chosen by its bit, to one of two lines shared by both sides that toggle be
 47. **The bootstrapped switch's margins left out its wells.** Fix: the boosted nodes carry their n-well
     capacitance (an estimate from the drawn well areas, in the wrapper `bootsw`; integ1's drawing carries its own).
     `switches`: Ron and the largest gate voltage recomputed at every corner (switch_ron, bootsw_stress).
+49. **The trim run was the longest whole-macro run, and its first window failed at the ss corners when shortened.**
+    Symptom: with a 0.5 ns print step and 0.8 us windows ending at 10.5 us, one trim sample took about 9 CPU-minutes
+    at tt; a first cut with the code-32 window from 3.9 us read the start-up's ringing (the filter's own modes, a
+    2.3 us period under a 0.63 us envelope) at ss_hot and ss_cold. Cause: ngspice's largest time step is the print
+    step, so 0.5 ns forced steps on the flat stretches too; the windows had been placed by hand, not from the
+    settling trace. Fix (benches/trim_run.py): a 5 ns print step (the clock edges still set the steps where it
+    matters; every level moved alike by less than 0.03 mV), and 0.5 us windows placed from the settling trace at
+    4.8, 6.3 and 7.9 us, the run ending at 8.4 us: about 4.5 CPU-minutes a sample. The third window still holds
+    about 3 % of the code step's overshoot, so lsb_mv reads 0.03 to 0.05 mV high in every sample; offset_after_mv
+    moves by at most 0.05 mV a code away from 32, under a tenth of its margin for the samples' codes (32 to 34).
+    Runs: `trim` at tt, 2 samples, lsb_mv 1.31 and 1.36 mV, offset_after_mv 0.004 and 0.72 mV; `drift` at ss_hot, 2
+    samples, 0.10 and 0.72 mV (schematic, integ1 extracted).
 
 ## Drift budget
 
@@ -228,3 +240,12 @@ bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit 
     frozen phase fed that node from its ideal law and so held the outputs at vcm. Fix: each CMFB node's feed keeps
     the departure from its law that the clocked run shows at the end of that phase, as the summing nodes' bleeds
     already did: 6.6 mV at ff_hot_low, 3.8 mV at tt (`signoff sim signoff/crossings/crossings.toml stability`).
+50. **A charge step into integ3 in ph2 overshot 12.6 % at ss, 1.71 V, -40 C with low MIM and resistors** (`stability`
+    on signoff/crossings/crossings.toml, ss_cold_rclow; 5.4 % at ff_hot_low, none at tt and ss_cold). The loops
+    themselves were well damped there (integ3's margin 73 deg in ph2, integ2's 91 deg), and the step in ph1 did not
+    overshoot. Cause: in ph2, C12 in parallel with C13 makes OTA3's loop the fastest in the macro (148 MHz there);
+    the same step pushes V2 down through C11, and V3 had settled before V2 came back, so V2's return carried V3 past
+    its final value. Attempts, each a run of that bench at ss_cold_rclow: 100 fF more on V3 (an ideal capacitor): 9.2
+    %; 110 fF more on V2 instead: 12.1 % (V2's speed is not the lever); both: 8.8 %; a 7 x 7 um kit MIM on each side
+    of V3: 9.6 %. Fix: an 8.5 x 8.5 um MIM on each side of V3 (cells/integ3.spice): 8.2 % at ss_cold_rclow, 2.6 % at
+    ff_hot_low, 0.0003 % at ff_cold_rchigh; integ23_pm 73.3, 71.8 and 79.5 deg.
