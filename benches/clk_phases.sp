@@ -1,28 +1,16 @@
 clk_phases: clkgen timing, edges and power at 48 % and 52 % CLK duty
-* KORUND-LADDER clkgen bench. CLK is a 10 MHz square wave from a 50 ohm source with 1 ns (10-90 %) edges;
-* en rises at 105 ns, asynchronous to CLK. Loads: MIM capacitors standing for the switch gates that each
-* phase drives (1 pF on ph1 ph1b ph2 ph2b, 0.3 pF on ph1e ph1eb ph2e ph2eb and on smp), bottom plate to vss.
-* All times are taken at vdd/2 crossings; complements count: a tgate is on only while both its gates are.
-*   gap_ns       least time from the last falling edge of one side (ph, phe, or rising phb, pheb) to the first
-*                rising edge of the other side (either pair), over both sides
-*   window_ns    least of min(phXe fall, phXeb rise) - max(phXe, phX rise; phXb, phXeb fall), X = 1, 2
-*   early_ns     least of min(phX fall, phXb rise) - max(phXe fall, phXeb rise)
-*   smp_margin_ns least of min(ph1e fall, ph1eb rise) - smp fall;  smp_width_ns; smp_after_ph2_ns =
-*                smp rise - max(ph2 fall, ph2b rise), must be > 0
-*   edge_ns      slowest 10-90 % edge of the nine outputs;  power_mw at 48 % duty
-*   idle_v       highest phase or smp level before en rises (must be near 0); first_ns: the shortest first
-*                pulse after en rises (a runt would show here)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param duty=0.48
 vdd vdd 0 {vdd}
 vss vss 0 0
-* CLK: 0..vdd, 1.25 ns 0-100 % ramps = 1 ns 10-90 %, first rising edge at 10 ns, through 50 ohm
+* CLK through 50 ohm, 1.25 ns ramps for 1 ns 10-90 % edges, first rise at 10 ns
 vck ckx 0 pulse(0 {vdd} 10n 1.25n 1.25n {duty*100n-1.25n} 100n)
 rck ckx clk 50
+* en rises at 105 ns, asynchronous to CLK
 ven enx 0 pwl(0 0 105n 0 106n {vdd})
 ren enx en 50
 xdut clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb smp vdd vss clkgen
-* 1 pF = 2 fF/um^2 (22.21 + 0.15)^2; 0.3 pF = 2 fF/um^2 (12.1 + 0.15)^2 (the kit's MIM)
+* loads for the switch gates, 1 pF on the late phases and 0.3 pF on the early ones and smp
 xc1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc2 ph1b vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc3 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -56,11 +44,13 @@ let vd = v(vdd)[0]
 let vh = vd/2
 let vlo = vd*0.1
 let vhi = vd*0.9
-* the measured cycle: CLK rises at 410 ns (ph1 slot), falls at 610 ns + duty*100 ns (ph2 slot)
+* the measured cycle, CLK rising at 410 ns (ph1) and falling at 410 ns + duty x 100 ns (ph2)
 let tr = 410n
 let tf = 410n + $dd*100n
 let tn = 510n
 
+* phase edges at vdd/2
+* A transmission gate is on only while both its gates are, so a phase and its complement count alike.
 let a0 = tr - 5n
 let a1 = tf - 5n
 let a2 = tn - 5n
@@ -96,12 +86,16 @@ let on2 = mx(mx(mx(x_ph2_3, x_ph2b_3), x_ph2e_3), x_ph2eb_3)
 let on2f = mn(mn(mn(x_ph2_3, x_ph2b_3), x_ph2e_3), x_ph2eb_3)
 let end2 = mn(x_ph2e_4, x_ph2eb_4)
 let late2 = mn(x_ph2_4, x_ph2b_4)
+* gap, from the last edge that turns one side off to the first that turns the other on
 let g12 = on1f - off2
 let g21 = on2f - off1
+* window, from the later of the early and late turn-on to the early turn-off
 let w1 = end1 - on1
 let w2 = end2 - on2
+* early advance, from the early turn-off to the late one
 let e1 = late1 - mx(x_ph1e_2, x_ph1eb_2)
 let e2 = late2 - mx(x_ph2e_4, x_ph2eb_4)
+* smp margin to ph1e's turn-off, smp width, and smp's rise after ph2's turn-off
 let sm = end1 - x_smp_2
 let sw = x_smp_2 - x_smp_1
 let sa = x_smp_1 - mx(x_ph2_0, x_ph2b_0)
@@ -112,6 +106,7 @@ let emin = mn(mn(emin, e1), e2)
 let smmin = mn(smmin, sm)
 let swmin = mn(swmin, sw)
 let samin = mn(samin, sa)
+* slowest 10-90 % edge of the nine outputs
 meas tran r_ph1 trig v(ph1) val=$&vlo rise=1 td=$&a0 targ v(ph1) val=$&vhi rise=1 td=$&a0
 meas tran f_ph1 trig v(ph1) val=$&vhi fall=1 td=$&a0 targ v(ph1) val=$&vlo fall=1 td=$&a0
 meas tran r_ph1b trig v(ph1b) val=$&vlo rise=1 td=$&a0 targ v(ph1b) val=$&vhi rise=1 td=$&a0
@@ -131,6 +126,7 @@ meas tran f_ph2eb trig v(ph2eb) val=$&vhi fall=1 td=$&a0 targ v(ph2eb) val=$&vlo
 meas tran r_smp trig v(smp) val=$&vlo rise=1 td=$&a0 targ v(smp) val=$&vhi rise=1 td=$&a0
 meas tran f_smp trig v(smp) val=$&vhi fall=1 td=$&a0 targ v(smp) val=$&vlo fall=1 td=$&a0
 let edmax = mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(mx(edmax, r_ph1), f_ph1), r_ph1b), f_ph1b), r_ph1e), f_ph1e), r_ph1eb), f_ph1eb), r_ph2), f_ph2), r_ph2b), f_ph2b), r_ph2e), f_ph2e), r_ph2eb), f_ph2eb), r_smp), f_smp)
+* idle level before en rises, near 0 for every phase and smp
 meas tran i_ph1 max v(ph1) from=0 to=100n
 meas tran i_ph1e max v(ph1e) from=0 to=100n
 meas tran i_ph2 max v(ph2) from=0 to=100n
@@ -141,6 +137,7 @@ meas tran i_ph1eb min v(ph1eb) from=0 to=100n
 meas tran i_ph2b min v(ph2b) from=0 to=100n
 meas tran i_ph2eb min v(ph2eb) from=0 to=100n
 let idmax = mx(mx(mx(mx(mx(mx(mx(mx(mx(idmax, i_ph1), i_ph1e), i_ph2), i_ph2e), i_smp), vd-i_ph1b), vd-i_ph1eb), vd-i_ph2b), vd-i_ph2eb)
+* first pulse after en rises, where a runt would show
 meas tran s_ph1 when v(ph1)=$&vh rise=1 td=105n
 meas tran t_ph1 when v(ph1)=$&vh fall=1 td=105n
 meas tran s_ph2 when v(ph2)=$&vh rise=1 td=105n
@@ -152,6 +149,7 @@ meas tran t_ph2e when v(ph2e)=$&vh fall=1 td=105n
 meas tran s_smp when v(smp)=$&vh rise=1 td=105n
 meas tran t_smp when v(smp)=$&vh fall=1 td=105n
 let fmin = mn(mn(mn(mn(mn(fmin, t_ph1-s_ph1), t_ph2-s_ph2), t_ph1e-s_ph1e), t_ph2e-s_ph2e), t_smp-s_smp)
+* power at 48 % duty
 if $dd = 0.48
 meas tran ivdd avg i(vdd) from=410n to=610n
 let pw = -ivdd*vd

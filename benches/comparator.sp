@@ -1,33 +1,11 @@
-* comparator bench: offset search, decision time, sign, kickback and power of the trim comparator
-*
-* Three copies of the comparator read a differential input at three common modes: 0.9 V (main), 0.65 V and
-* 1.15 V (the ends of the filter output's range). Each input side enters as the filter's output would: a source
-* through 50 ohm (the OTA output holding with its feedback capacitor) and 1 kohm (the swap transmission gate,
-* lvt, about 1 kohm). The strobe is a 10 MHz pulse 45 ns high (the late-ph1 strobe), 1 ns edges, through 50 ohm.
-* Each output drives 5 fF (estimate: the controller's synchronising flip-flop input and its wire).
-*
-* Run A (sweep = 1): the input ramps from -24 mV to +24 mV over 120 strobes (0.4 mV a strobe); the strobe on
-*   which outp first goes high gives the input-referred offset (one sample per mismatch seed), taken half a
-*   step below the input at that strobe. Figures: vos_mv (common mode 0.9 V; decision flips at
-*   v(inp) - v(inn) = vos), vos_cm065_mv, vos_cm115_mv, power_uw (supply of the main copy over the 120 strobes,
-*   plus its strobe input's gate charge taken from vdd by the driver). A max step of 0.2 ns: at 1 ns
-*   steps the latch flipped on a numerical glitch.
-* Run B (sweep = 0): each copy gets its own offset back and decides vos - 1 mV, vos + 1 mV, vos - 1 mV,
-*   vos + 0.5 mV, vos - 0.5 mV on strobes 0 to 4. Figures: tdecide_ns (1 mV beyond the offset, the slower of
-*   both signs, common mode 0.9 V, clk's 50% rise to the latch output's 50%), tdecide_05_ns (0.5 mV),
-*   tdecide_cm065_ns and tdecide_cm115_ns (1 mV), sign_pos1mv (1 = right) and sign_neg1mv (0 = right),
-*   kick_mv (largest excursion of a comparator input pin from its source during a strobe, both edges, 1 kohm
-*   source), kick_eval_mv (the rising, evaluating edge only) and kick_diff_mv (the differential part). Without
-*   mismatch the offset is only the systematic one (-0.1 mV, within the ramp's 0.4 mV step), so run B is then
-*   nearly the plain +/-1 mV test. With the offset's step of 0.4 mV, the test inputs sit 1 mV +/- 0.2 mV from
-*   the true threshold. The run keeps its mismatch across alterparam and reset.
+* comparator bench: offset, decision time, sign, kickback and power of the trim comparator
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/comparator.spice
 
 .param sweep=1 vofs=0 vofs_lo=0 vofs_hi=0
 
-* differential source of one comparator: common mode cm, run A ramp or run B steps around offset vo
+* bench_cmpsrc: differential source at common mode cm, the run A ramp or the run B steps about the offset vo
 .subckt bench_cmpsrc outp outn cm=0.9 vo=0
 Vcm c 0 {cm}
 Vrp rp c PWL(0 {-0.012*sweep} 100n {-0.012*sweep} 12.1u {0.012*sweep})
@@ -50,11 +28,12 @@ Vss vss 0 0
 * ammeter of the main copy's supply
 Vimain vdd vdd_m 0
 
-* strobe through 50 ohm; ammeter of the main copy's strobe input
+* strobe through 50 ohm, 45 ns high like the late ph1, and an ammeter on the main copy's strobe input
 Vclk clks 0 PULSE(0 {vdd} 20n 1n 1n 44n 100n)
 Rclk clks clk 50
 Vicl clk clk_m 0
 
+* three copies at 0.9 V (main), 0.65 V and 1.15 V, the ends of the filter output's range
 Xs0 ip0 in0 bench_cmpsrc cm=0.9 vo={vofs}
 Xs1 ip1 in1 bench_cmpsrc cm=0.65 vo={vofs_lo}
 Xs2 ip2 in2 bench_cmpsrc cm=1.15 vo={vofs_hi}
@@ -77,7 +56,9 @@ Cl2n on2 vss 5f
 
 .control
 set num_threads=1
-* ---- run A: offset search by a ramp, one strobe a clock ----
+* run A, offset search by a ramp of 0.4 mV a strobe from -24 to +24 mV
+* The offset is half a step below the input at the first strobe that sets outp. The time step is held to 0.2 ns,
+* as at 1 ns the latch flipped on a numerical glitch.
 tran 1n 12.1u 0 0.2n
 let vh = 0.5*v(vdd)[0]
 meas tran tf0 when v(op0)=$&vh rise=1 from=150n
@@ -105,7 +86,10 @@ alterparam vofs = $&vo0
 alterparam vofs_lo = $&vo1
 alterparam vofs_hi = $&vo2
 reset
-* ---- run B: decisions at 1 mV and 0.5 mV beyond each copy's own offset ----
+* run B, decisions at 1 mV and 0.5 mV beyond each copy's own offset
+* The inputs are vos - 1, + 1, - 1, + 0.5 and - 0.5 mV on strobes 0 to 4. The offset is known to the ramp's
+* 0.4 mV step, so they sit 1 mV +-0.2 mV from the true threshold. The run keeps its mismatch across alterparam
+* and reset.
 tran 0.02n 500n
 let vh = 0.5*v(vdd)[0]
 meas tran tclk1 when v(clk)=$&vh rise=2
@@ -120,6 +104,7 @@ meas tran th1 when v(op2)=$&vh rise=1 from=100n to=200n
 meas tran th2 when v(on2)=$&vh rise=1 from=200n to=300n
 meas tran sp find v(op0) at=215n
 meas tran sn find v(op0) at=315n
+* kick, the largest excursion of an input pin from its source during a strobe, both edges and the evaluating one
 let kpv = abs(v(ip0) - v(xs0.op))
 let knv = abs(v(in0) - v(xs0.on))
 let kdv = abs((v(ip0) - v(xs0.op)) - (v(in0) - v(xs0.on)))
@@ -128,6 +113,7 @@ meas tran kn max knv from=115n to=215n
 meas tran kd max kdv from=115n to=215n
 meas tran kpe max kpv from=115n to=160n
 meas tran kne max knv from=115n to=160n
+* decision time from clk's 50 % rise to the latch output's 50 %, the slower sign
 let a1 = td1 - tclk1
 let a2 = td2 - tclk2
 let tdecide_ns = 1e9*((a1 gt a2)*a1 + (a1 le a2)*a2)
@@ -138,6 +124,7 @@ let tdecide_cm065_ns = 1e9*((a1 gt a2)*a1 + (a1 le a2)*a2)
 let a1 = th1 - tclk1
 let a2 = th2 - tclk2
 let tdecide_cm115_ns = 1e9*((a1 gt a2)*a1 + (a1 le a2)*a2)
+* sign, right when sign_pos1mv is 1 and sign_neg1mv is 0
 let sign_pos1mv = sp gt vh
 let sign_neg1mv = sn gt vh
 let kick_mv = 1000*((kp gt kn)*kp + (kp le kn)*kn)

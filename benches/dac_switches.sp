@@ -1,20 +1,10 @@
-* dac_switches bench: on-resistance of each trim-DAC switch at its signal levels, and Ron x C against 1 ns
-*
-* Each switch is the kit device of cells/trimdac.spice (same W, L, junctions), gate fully on at {vdd} (pfet
-* gate at 0), source at its level, drain 1 mV above it through a 0 V ammeter: Ron = 1 mV / I.
-* C is the capacitance each one charges (from the DAC's header): a shared bottom-plate line (ta or tb) 700 fF
-* (64 units, junctions and route, counted as if to ground); through a static pair bit 5 296 fF, bit 4 148 fF,
-* bit 3 74 fF, bits 2..0 at most 37 fF; node m 716 fF (array, Ca and estimates), node x 110 fF, x to the
-* summing node 99 fF. The units see the rest of m in series, so these C are upper bounds.
-* The static pairs settle to 0.45 V or 0.9 V and pass through the levels between: each is read at 0.45, 0.675
-* and 0.9 V and the largest Ron is kept (ron_pairK_kohm, K = 5, 4, 3, 2 for bits 2..0).
-* Figures: ron_*_kohm, the Ron x C of the shared-line switches and of the pairs (rc_line_ns, rc_pair_ns), and
-* dac_rc_max_ns (the largest Ron x C of all; limit 1 ns).
+* dac_switches bench: on-resistance of each trim-DAC switch at its levels, and Ron C against 1 ns
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* levels, and 1 mV above them for the drains
 Vp9 l9 0 0.9
 Vp675 l675 0 0.675
 Vp45 l45 0 0.45
@@ -24,14 +14,15 @@ Vq675 q675 0 0.676
 Vq45 q45 0 0.451
 Vq5 q5 0 0.501
 
-* shared line to vtrimp: lvt n 8/0.35 + lvt p 16/0.35 (700 fF)
+* Each switch is the trimdac device, fully on, with its drain 1 mV above its source through an ammeter.
+* shared line to vtrimp, lvt n 8/0.35 + lvt p 16/0.35 (700 fF)
 Va1 q9 d1 0
 XN1 d1 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XP1 d1 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* shared line to vtrimn: nfet 3/0.15 (700 fF)
+* shared line to vtrimn, nfet 3/0.15 (700 fF)
 Va2 q45 d2 0
 XN2 d2 vdd l45 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* static pair, bit 5: lvt n 4/0.35 + lvt p 8/0.35 (296 fF), at 0.45, 0.675 and 0.9 V
+* static pair of bit 5, lvt n 4/0.35 + lvt p 8/0.35 (296 fF), at 0.45, 0.675 and 0.9 V
 Va5_45 q45 e5_45 0
 XN5_45 e5_45 vdd l45 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP5_45 e5_45 vss l45 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -41,7 +32,7 @@ XP5_675 e5_675 vss l675 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.
 Va5_9 q9 e5_9 0
 XN5_9 e5_9 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP5_9 e5_9 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* static pair, bit 4: lvt n 2/0.35 + lvt p 4/0.35 (148 fF), at 0.45, 0.675 and 0.9 V
+* static pair of bit 4, lvt n 2/0.35 + lvt p 4/0.35 (148 fF), at 0.45, 0.675 and 0.9 V
 Va4_45 q45 e4_45 0
 XN4_45 e4_45 vdd l45 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4_45 e4_45 vss l45 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,7 +42,7 @@ XP4_675 e4_675 vss l675 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.
 Va4_9 q9 e4_9 0
 XN4_9 e4_9 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4_9 e4_9 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* static pair, bit 3: lvt n 1/0.35 + lvt p 2/0.35 (74 fF), at 0.45, 0.675 and 0.9 V
+* static pair of bit 3, lvt n 1/0.35 + lvt p 2/0.35 (74 fF), at 0.45, 0.675 and 0.9 V
 Va3_45 q45 e3_45 0
 XN3_45 e3_45 vdd l45 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_45 e3_45 vss l45 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,7 +52,7 @@ XP3_675 e3_675 vss l675 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.
 Va3_9 q9 e3_9 0
 XN3_9 e3_9 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_9 e3_9 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* static pair, bits 2..0: lvt n 0.5/0.35 + lvt p 1/0.35 (37 fF), at 0.45, 0.675 and 0.9 V
+* static pair of bits 2..0, lvt n 0.5/0.35 + lvt p 1/0.35 (37 fF), at 0.45, 0.675 and 0.9 V
 Va2_45 q45 e2_45 0
 XN2_45 e2_45 vdd l45 vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2_45 e2_45 vss l45 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,13 +62,13 @@ XP2_675 e2_675 vss l675 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.
 Va2_9 q9 e2_9 0
 XN2_9 e2_9 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2_9 e2_9 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* m reset to vcmi: n 3/0.15 (716 fF)
+* m reset to vcmi, n 3/0.15 (716 fF)
 Va7 q5 d7 0
 XN7 d7 vdd l5 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* x reset to vcmi: n 0.6/0.15 (110 fF)
+* x reset to vcmi, n 0.6/0.15 (110 fF)
 Va8 q5 d8 0
 XN8 d8 vdd l5 vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* x to the summing node: n 1/0.15 (99 fF)
+* x to the summing node, n 1/0.15 (99 fF)
 Va9 q5 d9 0
 XN9 d9 vdd l5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -85,8 +76,10 @@ XN9 d9 vdd l5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .control
 set num_threads=1
 op
+* Ron = 1 mV / I
 let ron_linep_kohm = 1e-6/i(va1)
 let ron_linen_kohm = 1e-6/i(va2)
+* a static pair passes every level from 0.45 to 0.9 V, so its largest Ron counts
 let g5 = vector(3)
 let g5[0] = i(va5_45)
 let g5[1] = i(va5_675)
@@ -110,6 +103,7 @@ let ron_pair2_kohm = 1e-6/vecmin(g2)
 let ron_m_kohm = 1e-6/i(va7)
 let ron_x_kohm = 1e-6/i(va8)
 let ron_s_kohm = 1e-6/i(va9)
+* Ron C with the capacitance that each switch charges, an upper bound as the units see the rest of m in series
 let rc_line_ns = 0.700*ron_linep_kohm
 if ron_linen_kohm > ron_linep_kohm
   let rc_line_ns = 0.700*ron_linen_kohm

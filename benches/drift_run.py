@@ -1,12 +1,4 @@
-"""The drift bench (a signoff command bench): one mismatch sample trimmed at 27 C and 1.8 V, then read at its corner.
-
-A part is trimmed on the tester at room temperature and nominal supply, and its fused code then holds at every
-supply and temperature. So each sample is trimmed as the trim bench does (benches/trim_run.py: the macro, the
-comparator behind its swap gates and its .noise estimate, the search on the model) with the corner's process but
-27 C and 1.8 V, and the macro is then run at the corner's own supply and temperature with that code held and cal
-low. Figures: code, offset_trim_mv (model, at 27 C and 1.8 V), offset_drift_mv (schematic, the corner with the code
-held), drift_mv (their difference).
-"""
+"""Drift bench, one mismatch sample trimmed at 27 C and 1.8 V as on the tester, then run at its corner."""
 
 import os
 import sys
@@ -28,11 +20,12 @@ def main():
     trimmed = trim_sample(room, header, netlist, corner=ROOM, seed=seed)
     code = trimmed["code"]
 
-    # the corner itself, the code held from the start and cal low all through
+    # the corner's own supply and temperature, the code held from the start and cal low all through
     ngspice(folder, "held.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner="", saved=" ".join(SAVED),
                                                cal_at="7u", cal_edge="7.001u", code=code_sources([(0.0, code)]),
                                                stop=f"{WINDOW['held'][1]:.6g}"))
     held = macro_levels(os.path.join(folder, "top.dat"), WINDOW)["held"]
+    # offset_trim_mv is the model's at 27 C and 1.8 V, offset_drift_mv the schematic's at the corner
     figures = {"code": code, "offset_trim_mv": trimmed["offset_after_mv"], "offset_drift_mv": held,
                "drift_mv": held - trimmed["offset_after_mv"]}
     for name, value in figures.items():

@@ -1,50 +1,38 @@
-* KORUND-LADDER top-level bench harness without the ADC model's instance (benches/harness.inc adds it on smp).
-* It holds the macro, its supply, the reference vcm through 100 ohm, the clock through 50 ohm with 1 ns edges, the
-* logic pins, and the ADC that loads the outputs: a 1 pF sampling capacitor a side on smp, built from kit devices
-* (the ADC is the macro's next stage, R7), with a second copy that samples a known signal for the ADC's own gain.
-* The including deck sets .param fclk (Hz), duty (0..1) and en_at (s), drives inp/inn, and drives the logic pins
-* cal swap cmp_clk t5..t0 (benches/pins.inc holds them static). It saves v(smp) and measure.traces.ADC_NODES and
-* reads its samples with measure.traces.adc_samples.
+* top-level bench harness without the ADC model's instance
 
 .include ../cells/korund_ladder.spice
 
 * Supply, vcm and en ramp from supply_from x their level over supply_ramp, and the clock starts at clk_at. The
-* defaults hold them steady from the start; a start-up deck sets these after including this file.
+* defaults hold them steady from the start, and a start-up deck sets them after including this file.
 .param supply_from=1 supply_ramp=1n en_rise=1n clk_at=0
 
-* --- supply of the macro alone (its current is the macro's power); the ADC model has its own
+* --- supply of the macro alone, whose current is the macro's power, and the ADC model's own
 vdd vdd 0 pwl(0 {supply_from*vdd} {supply_ramp} {vdd})
 vdda vdda 0 pwl(0 {supply_from*vdd} {supply_ramp} {vdd})
 
-* --- vcm: the ADC's reference, 0.9 V through 100 ohm
+* --- vcm, the ADC's reference, 0.9 V through 100 ohm
 vvcm vcm_src 0 pwl(0 {supply_from*0.9} {supply_ramp} 0.9)
 rvcm vcm_src vcm 100
 
-* --- clock: rail to rail, 1 ns edges, through 50 ohm
+* --- clock at the deck's fclk and duty, rail to rail with 1 ns edges, through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} {clk_at} 1n 1n {duty/fclk - 1n} {1/fclk})
 rclk clk_src clk 50
 
-* --- en rises at en_at, through 200 ohm (a pad driver)
+* --- en rises at the deck's en_at, through 200 ohm (a pad driver)
 ven en_src 0 pwl(0 0 {en_at} 0 {en_at + en_rise} {vdd})
 ren en_src en 200
 
-* --- the macro
+* --- the macro, its inputs and logic pins driven by the deck
 xdut inp inn outp outn vcm clk smp en cal swap cmp_clk cmp_out t5 t4 t3 t2 t1 t0 vdd 0 korund_ladder
-* the comparator output drives a logic input of the controller: one gate load
+* one gate load on the comparator output, a logic input of the controller
 ccmp cmp_out 0 5f
 
-* --- ADC model: a SAR ADC's input, bottom-plate sampled (the macro's next stage, on smp)
-* While smp is high each 1 pF capacitor tracks the output on its top plate with its bottom plate at vcm. When smp
-* falls the bottom-plate switch opens first and isolates the charge, and the top-plate switch opens 0.4 to 0.5 ns
-* later. From 1.5 to 3 ns after the fall until smp rises the top plates are driven to vcm, as a SAR's DAC does, and
-* the isolated bottom plates then hold vcm - g (vin - vcm) with g = C / (C + Cp): that is what the ADC converts. From
-* 12 ns or more after the fall until smp rises the bottom plates are reset to vcm, so that each new sample kicks the
-* output as a SAR ADC does.
-* (the ADC model's instance is in benches/harness.inc, on smp, or in benches/tone_clk.sp, on CLK)
+* --- the ADC model's instance is in benches/harness.inc (on smp) or benches/tone_clk.sp (on CLK)
+* The deck saves v(smp) and measure.traces.ADC_NODES for measure.traces.adc_samples.
 
-* --- the ADC's gain: a second copy of the ADC model samples a known signal, 0.25 V peak differential at 100 kHz
-* about 0.9 V, through 10 ohm a side, on its own copy of vcm and its own buffer of smp. Its samples against
-* v(adcrefp) - v(adcrefn) give the gain g of the ADC model alone (measure.traces.adc_samples).
+* --- the ADC model's own gain
+* A second copy samples a known signal, 0.25 V peak differential at 100 kHz through 10 ohm a side, on its own vcm
+* and its own buffer of smp. Its samples against v(adcrefp) - v(adcrefn) give the gain g of the ADC model alone.
 vadcrefp adcrefp 0 sin(0.9 0.125 100k 0 0 0)
 radcrefp adcrefp adcrip 10
 vadcrefn adcrefn 0 sin(0.9 -0.125 100k 0 0 0)
@@ -56,9 +44,14 @@ xadcrb1 smp adcrsmpb vdda 0 harness_inv
 xadcrb2 adcrsmpb adcrsmp vdda 0 harness_inv
 xadcr adcrip adcrin adcrsmp adcrcm adcrbp adcrbn vdda 0 harness_adc
 
+* harness_adc: the input of a SAR ADC, the macro's next stage, bottom-plate sampled
+* While smp is high each 1 pF capacitor tracks the output on its top plate with its bottom plate at vcm. When smp
+* falls, the bottom-plate switch opens first and isolates the charge, and the top-plate switch 0.4 to 0.5 ns later.
+* From 1.5 to 3 ns after the fall the top plates are driven to vcm, as a SAR's DAC does, so that the isolated
+* bottom plates hold vcm - g (vin - vcm) with g = C / (C + Cp), which is what the ADC converts. From 12 ns or more
+* after the fall the bottom plates are reset to vcm, so that each new sample kicks the output as a SAR ADC does.
 .subckt harness_adc inp inn smp vcm bp bn vdd vss
-* 1 pF sampling capacitor a side (cap_mim_m3_1, 2 fF/um^2 x 22.5^2 um^2 = 1.01 pF), top plates sp sn, bottom plates
-* bp bn
+* 1 pF sampling capacitor a side, top plates sp sn, bottom plates bp bn
 xcsp sp bp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xcsn sn bn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 * estimate: bottom-plate parasitic (metal3 of 500 um^2) and wiring
@@ -70,13 +63,13 @@ xsmpl1 smpb smpl1 vdd vss harness_inv
 xsmpl2 smpl1 smpl2 vdd vss harness_inv
 xsmpl smpl2 smpl vdd vss harness_inv
 
-* sampling: top plates on the late copy of smp (smpl, its complement smpl2), bottom plates on smp itself
+* sampling, top plates on the late copy of smp (smpl and its complement smpl2), bottom plates on smp itself
 xswp inp sp smpl smpl2 vdd vss tgate
 xswn inn sn smpl smpl2 vdd vss tgate
 xsbp vcm bp smp smpb vdd vss tgate
 xsbn vcm bn smp smpb vdd vss tgate
 
-* top plates to vcm: drv = nor(smp, smp delayed by about 1.5 ns), so it starts well after the top-plate switch opened
+* top plates to vcm on drv = nor(smp, smp delayed by about 1.5 ns), well after the top-plate switch has opened
 xe1 smp e1 vdd vss harness_inv
 xre e1 e2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xce e2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -86,7 +79,7 @@ xdrvb drv drvb vdd vss harness_inv
 xdsp vcm sp drv drvb vdd vss tgate
 xdsn vcm sn drv drvb vdd vss tgate
 
-* reset: rst = nor(smp, smp delayed by about 20 ns), RC of 93 kohm x 0.3 pF between two inverters
+* reset on rst = nor(smp, smp delayed by about 20 ns), 93 kohm and 0.3 pF between two inverters
 xd1 smp d1 vdd vss harness_inv
 xrd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcd d2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

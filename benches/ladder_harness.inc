@@ -1,9 +1,4 @@
-* KORUND-LADDER ladder harness: the three integrators as the top level joins them, with their real loads
-* The macro's own prefilter, clock generator, bias and trim DAC (code 32), integ3 loaded by the swap gates, the
-* comparator and the ADC's 1 pF a side on smp (as in benches/harness.inc). integ1's gates are joined to its summing
-* nodes as in the macro; OTA2's and OTA3's gates g2p g2n, g3p g3n are left for the including deck to join to the
-* summing nodes s2p s2n, s3p s3n through its loop probes. The including deck sets .param clk_lo clk_hi (the CLK
-* source's two levels in units of vdd; the first is its DC value).
+* ladder harness: the three integrators as the top level joins them, with their real loads
 
 .include ../cells/korund_ladder.spice
 
@@ -19,6 +14,7 @@ ven en_src 0 {vdd}
 ren en_src en 200
 
 * clock, 10 MHz with 1 ns edges through 50 ohm
+* Its levels are the deck's clk_lo and clk_hi in units of vdd, the first its DC value.
 vclk clk_src 0 pulse({clk_lo*vdd} {clk_hi*vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 50
 
@@ -39,7 +35,7 @@ rt2 t2 0 200
 rt1 t1 0 200
 rt0 t0 0 200
 
-* the ladder, as in cells/korund_ladder.spice
+* the ladder as in cells/korund_ladder.spice, OTA2's and OTA3's gates left for the deck's loop probes
 xpf inp inn pfp pfn 0 prefilter
 xi1 pfn pfp v1p v1n v2p v2n s1p s1n s1p s1n cal vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 integ1
@@ -70,11 +66,10 @@ cw_cmpp cmpp 0 10f
 cw_cmpn cmpn 0 10f
 ccmp cmp_out 0 5f
 
-* ADC on the outputs, the same model as benches/harness.inc: 1 pF a side tracking on smp, bottom-plate sampled
+* ADC on the outputs, the model of benches/harness.inc
 xadc v3p v3n smp vcm adcbp adcbn vdda 0 ladder_adc
 .subckt ladder_adc inp inn smp vcm bp bn vdd vss
-* 1 pF sampling capacitor a side (cap_mim_m3_1, 2 fF/um^2 x 22.5^2 um^2 = 1.01 pF), top plates sp sn, bottom plates
-* bp bn
+* 1 pF sampling capacitor a side, top plates sp sn, bottom plates bp bn
 xcsp sp bp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xcsn sn bn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 * estimate: bottom-plate parasitic (metal3 of 500 um^2) and wiring
@@ -86,13 +81,13 @@ xsmpl1 smpb smpl1 vdd vss ladder_inv
 xsmpl2 smpl1 smpl2 vdd vss ladder_inv
 xsmpl smpl2 smpl vdd vss ladder_inv
 
-* sampling: top plates on the late copy of smp (smpl, its complement smpl2), bottom plates on smp itself
+* sampling, top plates on the late copy of smp (smpl and its complement smpl2), bottom plates on smp itself
 xswp inp sp smpl smpl2 vdd vss tgate
 xswn inn sn smpl smpl2 vdd vss tgate
 xsbp vcm bp smp smpb vdd vss tgate
 xsbn vcm bn smp smpb vdd vss tgate
 
-* top plates to vcm: drv = nor(smp, smp delayed by about 1.5 ns), so it starts well after the top-plate switch opened
+* top plates to vcm on drv = nor(smp, smp delayed by about 1.5 ns), well after the top-plate switch has opened
 xe1 smp e1 vdd vss ladder_inv
 xre e1 e2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xce e2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -102,7 +97,7 @@ xdrvb drv drvb vdd vss ladder_inv
 xdsp vcm sp drv drvb vdd vss tgate
 xdsn vcm sn drv drvb vdd vss tgate
 
-* reset: rst = nor(smp, smp delayed by about 20 ns), RC of 93 kohm x 0.3 pF between two inverters
+* reset on rst = nor(smp, smp delayed by about 20 ns), 93 kohm and 0.3 pF between two inverters
 xd1 smp d1 vdd vss ladder_inv
 xrd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcd d2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -123,9 +118,9 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ladder_nor2
 
-* The clock generator's enable latches are set only by clock edges after en rises; a frozen operating point may
-* find them cleared and every phase low. Bench-only 2 kohm pull-ups hold the three set, as a clocked start-up
-* leaves them.
+* bench-only pull-ups on the clock generator's enable latches
+* The latches are set only by clock edges after en rises, so a frozen operating point may find them cleared and
+* every phase low. The pull-ups hold them set, as a clocked start-up leaves them.
 rqm xclk.m vdd 2k
 rqs2 xclk.s2 vdd 2k
 rqs1 xclk.s1 vdd 2k

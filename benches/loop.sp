@@ -1,18 +1,4 @@
-* KORUND-LADDER loop: phase margin of the first integrator's differential loop in both phases (R2, R3)
-* integ1 in the macro's setting (benches/integ_harness.inc), its loop broken at OTA1's input gates by a Middlebrook
-* double-injection probe: x = the summing nodes s1p s1n (where the loop returns), y = the gates g1p g1n.
-* The switches are frozen by holding CLK: low = ph2 (integ1's transfer phase), high = ph1 (its hold phase), with the
-* macro's own clock generator, bias and integ2 as V1's load.
-* Bench-only DC bleeds give the frozen circuit its operating point (R3): 10 Gohm across each C7; 100 Mohm from each of
-* integ1's summing nodes to the common-mode level that they hold at the end of that phase in the clocked run (switch
-* charge leaves them 1 to 8 mV off vcmi, and a bleed to vcmi itself put the frozen point 9 to 12 mV from the clocked
-* one), and integ2's to vcmi; and the CMFB's control node fed through 10 Mohm from a resistive-sense copy of its own
-* law (vref + output common mode - vcm). They are this low because the off switches leak: 1 Gohm left the gates
-* 23 mV low at ss_hot, 10 Gohm on the CMFB node left the output 30 mV off. The loop's crossover, near 100 MHz, sees
-* none of them (C7 is 590 ohm there). The operating point of each phase is compared with the end of that
-* phase in a clocked transient; more than 10 mV apart, the bench gives no margin (benches/post_loop.py).
-* Figures (schematic): pm_deg (the lesser of the two phases), pm_ph1_deg, pm_ph2_deg, ugf_ph1_mhz, ugf_ph2_mhz,
-* op_err_mv; integ2's loop, probed the same way at its gates: pm2_ph1_deg, pm2_ph2_deg (printed).
+* loop bench: phase margin of the first integrator's differential loop in both phases
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param clk_lo=0 clk_hi=1 hold_from=1 hold_to=1
@@ -20,7 +6,7 @@
 .param vz=0 iz=0 vz2=0 iz2=0 sumcm=0.5
 .include integ_harness.inc
 
-* Middlebrook probe, differential: v(g) - v(s) = +-vz/2, and +-iz/2 injected into the summing nodes
+* Middlebrook probe at OTA1's gates, v(g) - v(s) = +-vz/2 and +-iz/2 into the summing nodes, where the loop returns
 vzp g1p s1p dc 0 ac {vz/2}
 vzn g1n s1n dc 0 ac {-vz/2}
 izp 0 s1p dc 0 ac {iz/2}
@@ -31,9 +17,14 @@ vz2n g2n s2n dc 0 ac {-vz2/2}
 iz2p 0 s2p dc 0 ac {iz2/2}
 iz2n 0 s2n dc 0 ac {-iz2/2}
 
-* DC bleeds (bench only)
+* DC bleeds, bench only
+* They give the frozen circuit its operating point, and the loop's crossover near 100 MHz sees none of them (C7 is
+* 590 ohm there). They are this low because the off switches leak. 1 Gohm left the gates 23 mV low at ss_hot, and
+* 10 Gohm on the CMFB node left the output 30 mV off.
 rb1p s1p v1n 10g
 rb1n s1n v1p 10g
+* integ1's summing nodes bleed to the common mode that they hold at the end of the phase in the clocked run
+* Switch charge leaves them 1 to 8 mV off vcmi, and a bleed to vcmi itself put the frozen point 9 to 12 mV off.
 vsb sb 0 {sumcm}
 rc1p s1p sb 100meg
 rc1n s1n sb 100meg
@@ -41,20 +32,21 @@ rb2p s2p v2n 10g
 rb2n s2n v2p 10g
 rc2p s2p vcmi 100meg
 rc2n s2n vcmi 100meg
+* each CMFB node fed from a copy of its own law, vref + output common mode - vcm
 bcm1 cmt1 0 v = v(vref) + (v(v1p) + v(v1n))/2 - v(vcm)
 rcm1 cmt1 xi1.cmc 10meg
 bcm2 cmt2 0 v = v(vref) + (v(v2p) + v(v2n))/2 - v(vcm)
 rcm2 cmt2 xi2.cmc 10meg
 
-* The clock generator's enable latches are set only by clock edges after en rises; a frozen operating point may find
-* them cleared and every phase low. Bench-only 2 kohm pull-ups hold the three set (as a clocked start-up leaves
-* them), so that the frozen phases are the running ones.
+* bench-only pull-ups on the clock generator's enable latches
+* The latches are set only by clock edges after en rises, so a frozen operating point may find them cleared and
+* every phase low. The pull-ups hold them set, as a clocked start-up leaves them.
 rqm xclk.m vdd 2k
 rqs2 xclk.s2 vdd 2k
 rqs1 xclk.s1 vdd 2k
 
 .control
-* the clocked reference: 3 us, read at the ends of the phases by the post script
+* clocked reference run, read at the ends of the phases by the post script
 tran 0.1n 3u
 set wr_singlescale
 set wr_vecnames
@@ -70,7 +62,7 @@ meas tran scm_ph1 find scm at=$&tr_ph1
 meas tran scm_ph2 find scm at=$&tr_ph2
 set scm1 = $&scm_ph1
 set scm2 = $&scm_ph2
-* ph2 frozen (CLK low)
+* ph2 frozen (CLK low), integ1's transfer phase
 alterparam sumcm=$scm2
 reset
 op
@@ -95,7 +87,7 @@ reset
 ac dec 20 1k 10g
 wrdata loop2_i_ph2.dat i(vz2p) i(vz2n)
 alterparam iz2=0
-* ph1 frozen (CLK high)
+* ph1 frozen (CLK high), integ1's hold phase
 alterparam clk_lo=1
 alterparam clk_hi=0
 alterparam sumcm=$scm1

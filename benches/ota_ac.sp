@@ -1,21 +1,4 @@
-* ota_ac: open-loop gain, gm and loop phase margins of the OTA with its switched-capacitor CMFB
-*
-* One bias cell feeds six copies of ota + cmfb:
-*   xt1, xt2  integrator 1 in its transfer phase, per side: C7 = 2.70 pF output to input, 3.1 pF input
-*             to AC ground (C4 + C5 + C6 + trim DAC), 0.5 pF output load; CMFB frozen with Cs refreshing
-*             (xt1, ph2 high: integ1/integ3) and with Cs across (xt2, ph1 high: integ2's transfer phase)
-*   xh1, xh2  hold phase: C7 only, 0.3 pF at the input, 0.7 pF at the output (next stage sampling);
-*             CMFB with Cs across (xh1, ph1 high: integ1/integ3) and refreshing (xh2)
-*   xol       open loop: inputs at 0.5 V from a source, hold-phase load; A0 and the gain at the swing ends
-*   xgm       outputs held at 0.9 V by sources: transconductance from the short-circuit output current
-* Figures: a0_db (differential DC gain), a_swing_db (gain at vod = +/-0.5 V), gm_ms (one input
-* transistor), gm_eff_ms, pm_transfer_deg, pm_hold_deg, pm_cm_deg, tau_transfer_ns, pota_mw (one OTA).
-* Loop gain: a differential (then common-mode) Tian probe at each OTA output, between the OTA's pins
-* (x) and everything they drive (y): series voltage injection, then shunt current injection, combined as
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) with Tv = -v(x)/v(y), Ti = i(into OTA)/i(into network).
-* DC (bench only, not in the filter): 10 Gohm across each C7, 100 Mohm from each summing node to vcmi
-* (stands in for the reset switches), and the CMFB node fed from a resistive CM sense through 10 Gohm
-* (cmfb = vref + v(out,cm) - vcm, the switched-capacitor steady state).  Their corners lie below 1 kHz.
+* ota_ac bench: open-loop gain, gm and loop phase margins of the OTA with its switched-capacitor CMFB
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 {vdd}
@@ -32,14 +15,15 @@ rpa1 a1 pa1 100
 rpa2 a1b pa1b 100
 rpb1 b2 pb2 100
 rpb2 b2b pb2b 100
-* ph1 ph1b ph2 ph2b for state A: ph1 = pa1, ph2 low; state B: ph2 = pb2, ph1 low
+* state A drives ph1 from pa1 with ph2 low, state B ph2 from pb2 with ph1 low
 vlo lo 0 0
 vhi hi 0 {vdd}
 
+* loopdut: one OTA with its CMFB, C7, loads and a loop probe
 .subckt loopdut vcm vref vcmi vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd cin=1p cout=1p
 xota sp sn xp xn cm vbp vbpc vbnc vbn vdd 0 ota
 xcm yp yn vcm vref cm ph1 ph1b ph2 ph2b vdd 0 cmfb
-* probe: series sources (DM or CM per run) and shunt currents at the OTA pins
+* Tian probe between the OTA's pins (x) and all that they drive (y), series sources and shunt currents
 vtp yp xp dc 0 ac 0
 vtn yn xn dc 0 ac 0
 itp 0 xp dc 0 ac 0
@@ -51,7 +35,9 @@ cip sp 0 {cin}
 cin sn 0 {cin}
 cop yp 0 {cout}
 con yn 0 {cout}
-* bench-only DC bleeds
+* bench-only DC bleeds, with corners below 1 kHz
+* The summing nodes bleed to vcmi in place of the reset switches, and the CMFB node is fed through 10 Mohm from a
+* resistive sense of its own law, vref + v(out,cm) - vcm.
 rbp yn sp 10g
 rbn yp sn 10g
 rvp sp vcmi 100meg
@@ -61,14 +47,18 @@ rsn yn ocm 10g
 ecm cmx 0 vol='v(ocm)-v(vcm)+v(vref)'
 rcmx cmx cm 10meg
 .ends loopdut
-* note: the OTA's outp drives the feedback to inn (sn) and outn to inp (sp): negative feedback.
+* The OTA's outp feeds back to inn (sn) and outn to inp (sp), which is negative feedback.
 
+* transfer phase, C7 with 3.1 pF at the input (C4, C5, C6 and the DAC) and 0.5 pF at the output
+* xt1 has Cs refreshing (ph2 high, as in integ1 and integ3), xt2 Cs across (ph1 high, integ2's transfer phase).
 xt1 vcm vref vcmi vbp vbpc vbnc vbn lo hi pb2 pb2b vdd loopdut cin=3.1p cout=0.5p
 xt2 vcm vref vcmi vbp vbpc vbnc vbn pa1 pa1b lo hi vdd loopdut cin=3.1p cout=0.5p
+* hold phase, C7 with 0.3 pF at the input and 0.7 pF at the output for the next stage's sampling
+* xh1 has Cs across (ph1 high, as in integ1 and integ3), xh2 Cs refreshing.
 xh1 vcm vref vcmi vbp vbpc vbnc vbn pa1 pa1b lo hi vdd loopdut cin=0.3p cout=0.7p
 xh2 vcm vref vcmi vbp vbpc vbnc vbn lo hi pb2 pb2b vdd loopdut cin=0.3p cout=0.7p
 
-* open loop: vid split about 0.5 V by sources through 100 ohm; CMFB frozen in state A, DC from the CM sense
+* open loop, vid split about 0.5 V through 100 ohm a side, hold-phase load, CMFB frozen in state A
 vicm icm 0 0.5
 vid vid 0 dc 0 ac 1
 eip oip0 icm vol='v(vid)/2'
@@ -83,12 +73,12 @@ rol1 olp olocm 10g
 rol2 oln olocm 10g
 eolcm olx 0 vol='v(olocm)-v(vcm)+v(vref)'
 rolx olx olcm 10meg
-* transconductance: outputs held at 0.9 V, short-circuit currents through the zero-volt sources
+* transconductance from the short-circuit currents, outputs held at 0.9 V
 xgm oip oin gp gn gcm vbp vbpc vbnc vbn vdd 0 ota
 vgp gp vcmx 0
 vgn gn vcmx 0
 rgc1 vdd gcm 1meg
-* gcm: held at vref by a source through 1 Mohm (CM loop not needed with the outputs held)
+* gcm held at vref through 1 kohm, as no CM loop is needed with the outputs held
 egc gcx 0 vol='v(vref)'
 rgc2 gcx gcm 1k
 
@@ -96,7 +86,7 @@ rgc2 gcx gcm 1k
 set num_threads=1
 save all
 op
-* DC levels (V): summing nodes and outputs of each configuration, the open-loop copy
+* DC levels of the summing nodes and outputs
 let vsum_t1 = (v(xt1.sp)+v(xt1.sn))/2
 let vout_t1 = (v(xt1.yp)+v(xt1.yn))/2
 let vsum_h1 = (v(xh1.sp)+v(xh1.sn))/2
@@ -109,24 +99,23 @@ let vtrimp_v = v(vtrimp)
 let vtrimn_v = v(vtrimn)
 * tail headroom of the open-loop copy, inputs at 0.5 V
 let tail_vsd_v = v(vdd) - v(xol.tail)
-* gm of each input transistor, tail and OTA supply current (tail + both PMOS output branches), power
+* gm of one input transistor, tail and supply current of one OTA, power
 let gm_ms = 1000*@m.xol.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let itail_ua = 1e6*abs(@m.xol.xmt.msky130_fd_pr__pfet_01v8[id])
 let iota_ua = itail_ua + 1e6*abs(@m.xol.xmp1.msky130_fd_pr__pfet_01v8[id]) + 1e6*abs(@m.xol.xmp2.msky130_fd_pr__pfet_01v8[id])
 let pota_mw = iota_ua*1e-3*v(vdd)
 print vsum_t1 vout_t1 vsum_h1 vout_h1 vout_ol vod_ol_mv vcmi_v vtrimp_v vtrimn_v vref_v tail_vsd_v gm_ms itail_ua iota_ua pota_mw
 
-* ---- open-loop gain at 10 Hz and transconductance
+* open-loop gain at 10 Hz and transconductance
 ac dec 10 10 100
 let a0 = db(v(olp)-v(oln))
-* effective transconductance (i(outp) - i(outn))/vid with the outputs held: the input pair's gm less
-* the signal current lost at the cascode sources
+* effective transconductance with the outputs held, the pair's gm less the current lost at the cascode sources
 let gmd = i(vgp)-i(vgn)
 meas ac a0_db find a0 at=10
 let gmm = 1000*abs(gmd)
 meas ac gm_eff_ms find gmm at=10
 
-* ---- gain at the swing ends: DC sweep of vid on the open-loop copy, slope at vod = +/-0.5 V (0.9 +/- 0.25 V a side)
+* gain at the swing ends, the slope at vod = +-0.5 V
 dc vid -3m 3m 5u
 let vodx = v(olp)-v(oln)
 let gslope = deriv(vodx)
@@ -135,7 +124,7 @@ meas dc a_lo find gslope when vodx=-0.5
 let a_swing_db = db(min(abs(a_hi), abs(a_lo)))
 print a_swing_db
 
-* ---- four AC runs: DM voltage, DM current, CM voltage, CM current injection
+* four AC runs, DM voltage, DM current, CM voltage and CM current injection
 foreach d t1 t2 h1 h2
   alter @v.x{$d}.vtp[acmag] = 0.5
   alter @v.x{$d}.vtn[acmag] = 0.5
@@ -167,6 +156,7 @@ foreach d t1 t2 h1 h2
 end
 ac dec 40 1e4 1e10
 * plots: ac2 = DM V, ac3 = DM I, ac4 = CM V, ac5 = CM I (ac1 is the open-loop run)
+* T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(x)/v(y) and Ti = i(into the OTA)/i(into the network)
 foreach d t1 t2 h1 h2
   let tvd = -(ac2.v(x{$d}.xp)-ac2.v(x{$d}.xn))/(ac2.v(x{$d}.yp)-ac2.v(x{$d}.yn))
   let inet = -(ac3.i(v.x{$d}.vtp)-ac3.i(v.x{$d}.vtn))
@@ -190,8 +180,7 @@ foreach d t1 t2 h1 h2
   let fuc_mhz_$d = fuc_$d/1e6
   print pm_$d fu_mhz_$d pmc_$d fuc_mhz_$d
 end
-* figures: least phase margin of each configuration (both CMFB states), of the common-mode loop, and the
-* transfer-phase closed-loop time constant 1/(2 pi fu)
+* least margins over both CMFB states, and the transfer phase's time constant 1/(2 pi fu)
 let pm_transfer_deg = min(pm_t1, pm_t2)
 let pm_hold_deg = min(pm_h1, pm_h2)
 let pm_cm_deg = min(min(pmc_t1, pmc_t2), min(pmc_h1, pmc_h2))

@@ -1,19 +1,4 @@
-* ota_step: transfer-phase step of integrator 1 (0.37 V differential, 0.185 V a side) with the SC CMFB running
-*
-* ota + cmfb + bias.  Loads per side as integrator 1 in its transfer phase: C7 = 2.70 pF output to input;
-* 3.1 pF from the summing node to AC ground, of which 1.0 pF (C4) has its far plate driven by a source
-* through 100 ohm with 1 ns edges; 0.5 pF at the output.  The CMFB runs on 10 MHz phases from PULSE
-* sources (ph1 and ph2 non-overlapping, 1 ns edges, 2 ns gaps, through 100 ohm); integrator 1 transfers on
-* ph2, so the step lands 1 ns into a ph2 after 20 cycles of CMFB settling, and the bench keeps the
-* transfer configuration throughout (the hold-phase load change is the integrator's bench).
-* Step: C4's plates move by -/+ 0.4995 V, which moves 0.185 V * 2.70 pF of charge a side into C7.
-* DC (bench only): 10 Gohm across each C7, 100 Mohm from each summing node to vcmi (tau 0.6 ms).
-* Figures: settle_ns from the input edge to the last exit from a +/-0.1% band around the final value
-* (the differential output 400 ns after the step, held by the same configuration); step_v the
-* differential step; ocm_err_mv the output common mode against vcm at the end of ph1 before the step;
-* ocm_dev_mv the largest common-mode excursion during the step; cm_settle_cycles the recovery, in clock
-* cycles, from an output common-mode error of -0.1 V (charge on Cc at t = 0) to within 2 mV of the
-* final common mode, sampled at the end of each ph1.
+* ota_step bench: transfer-phase step of integrator 1, 0.37 V differential, with the CMFB running
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 {vdd}
@@ -22,8 +7,7 @@ vcmx vcmx 0 0.9
 rcm vcmx vcm 100
 xb en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd 0 bias
 
-* phases (10 MHz): ph2 high 0-47 ns (the run starts in it, Cs refreshed), ph1 high 51-97 ns, 1 ns edges,
-* 2 ns gaps; complements; 100 ohm source impedance
+* phases at 10 MHz through 100 ohm, ph2 high 0 to 47 ns (the run starts in it, Cs refreshed) and ph1 51 to 97 ns
 vph2  p2  0 pulse({vdd} 0 47n 1n 1n 52n 100n)
 vph2b p2b 0 pulse(0 {vdd} 47n 1n 1n 52n 100n)
 vph1  p1  0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
@@ -33,12 +17,14 @@ rph1b p1b ph1b 100
 rph2  p2  ph2  100
 rph2b p2b ph2b 100
 
+* ota, cmfb and bias with integ1's transfer-phase loads a side, kept throughout
 xota sp sn op on cm vbp vbpc vbnc vbn vdd 0 ota
 xcm op on vcm vref cm ph1 ph1b ph2 ph2b vdd 0 cmfb
-* C7: outn to sp, outp to sn (negative feedback)
+* C7 from outn to sp and from outp to sn, negative feedback
 c7p on sp 2.70p
 c7n op sn 2.70p
-* C4 (1.0 pF) with its driven plate; C5 + C6 + DAC (2.1 pF) to vcm
+* C4 (1.0 pF) with its driven plate, C5 + C6 + DAC (2.1 pF) to vcm
+* C4's plates move by -+0.4995 V 1 ns into a ph2 after 20 cycles, which moves 0.185 V x 2.70 pF a side into C7.
 c4p sp fp 1.0p
 c4n sn fn 1.0p
 crp sp vcm 2.1p
@@ -50,13 +36,13 @@ rfn fn0 fn 100
 * output loads (next stage, estimate)
 clp op 0 0.5p
 cln on 0 0.5p
-* bench-only DC bleeds
+* bench-only DC bleeds (tau 0.6 ms)
 rbp on sp 10g
 rbn op sn 10g
 rvp sp vcmi 100meg
 rvn sn vcmi 100meg
-* CMFB node: bench-only DC from a resistive CM sense through 10 Gohm (tau ~ 10 ms, idle in the run), set
-* 0.1 V off the switched-capacitor steady state so that the run starts with the output CM 0.1 V low
+* CMFB node fed from a resistive CM sense through 10 Gohm (tau about 10 ms, idle in the run)
+* Its level is 0.1 V off the switched-capacitor steady state, so that the run starts with the output CM 0.1 V low.
 rsp op ocms 10g
 rsn on ocms 10g
 ecm cmx 0 vol='v(ocms)-v(vcm)+v(vref)+0.1'
@@ -69,6 +55,7 @@ set num_threads=1
 run
 let vod = v(op)-v(on)
 let ocm = (v(op)+v(on))/2 - v(vcm)
+* settling into a 0.1 % band about the output 400 ns after the step
 meas tran vod0 avg vod from=1990n to=1997n
 meas tran vodf avg vod from=2390n to=2397n
 let step_v = vodf - vod0
@@ -76,14 +63,14 @@ let thr = abs(step_v)*1e-3
 let verr = abs(vod - vodf)
 meas tran tlast when verr=thr fall=last from=2001n to=2046n
 let settle_ns = (tlast - 2001n)*1e9
+* output CM against vcm at the end of ph1 before the step, and its largest excursion in the step
 meas tran ocm_end avg ocm from=1990n to=1997n
 let ocm_err_mv = ocm_end*1000
 meas tran ocm_max max ocm from=2001n to=2097n
 meas tran ocm_min min ocm from=2001n to=2097n
 let ocm_dev_mv = 1000*max(abs(ocm_max-ocm_end), abs(ocm_min-ocm_end))
-* common mode sampled at the end of each ph1 (as the next stage reads it), on a uniform 0.05 ns grid;
-* cm_settle_cycles is the count of clock cycles after which every later sample lies within 2 mV of the
-* final one
+* cm_settle_cycles, the clock cycles after which the output CM, sampled at the end of each ph1 on a uniform
+* 0.05 ns grid, stays within 2 mV of its final value
 print step_v settle_ns ocm_err_mv ocm_dev_mv
 linearize v(op) v(on) v(vcm)
 let ocml = (v(op)+v(on))/2 - v(vcm)

@@ -1,5 +1,4 @@
-* KORUND-LADDER static logic pins for top-level benches, each through 200 ohm (a pad driver).
-* The including deck sets .param cal_v swap_v cmpclk_v t5_v t4_v t3_v t2_v t1_v t0_v (volts).
+* static logic pins at the deck's levels cal_v to t0_v, each through 200 ohm (a pad driver)
 vcal cal_src 0 {cal_v}
 rcal cal_src cal 200
 vswap swap_src 0 {swap_v}

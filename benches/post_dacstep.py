@@ -1,8 +1,4 @@
-"""Figures of the dacstep bench (benches/dacstep.sp), printed as 'name = number'.
-
-Reads $SIGNOFF_DIR/adc.dat; each code's output is the mean ADC sample over the last 0.8 us that the code holds.
-Differential, in mV.
-"""
+"""Figures of the dacstep bench, each code's mean ADC sample over the last 0.8 us that it holds, in mV."""
 
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Figures of the integ bench (benches/integ.sp), printed as 'name = number'.
-
-Reads $SIGNOFF_DIR/integ.dat (time, v(v1p), v(v1n), v(ph1e), v(ph2), v(ph2e)). The step under test is the transfer
-phase of period 30 (ph2 rising near 3.05 us); its initial value is V1 1 ns before ph1e falls ahead of that phase,
-its final value V1 at the end of period 65's transfer phase, held for 1 us (R6). The expected step is
-C4 / (C7 + C5) x 1 V from the capacitor ratio of the mapping; a step more than 1 % from it has no settling time.
-"""
+"""Figures of the integ bench, the settling of V1's step and the step against its capacitor ratio."""
 
 import os
 import sys
@@ -17,10 +11,10 @@ from measure.traces import crossings, read_wrdata, sample_at   # noqa: E402
 from model.ladder import mapping                          # noqa: E402
 
 STEP_PERIOD = (3.0e-6, 3.1e-6)      # the period whose ph2 carries the step under test
-FINAL_AT = 7.59e-6                  # end of the held transfer phase
+FINAL_AT = 7.59e-6                  # end of period 65's transfer phase, held 1 us longer
 INPUT_STEP = 1.0                    # V, differential
 BEFORE_EDGE = 1e-9                  # V1 is read this long before ph1e falls ahead of the step
-STEP_TOLERANCE = 0.01
+STEP_TOLERANCE = 0.01               # a step further than this from the capacitor ratio has no settling time
 
 
 def figures(path):
@@ -42,7 +36,7 @@ def figures(path):
     expected = INPUT_STEP * a / (1.0 + a)            # C4 / (C7 + C5), with C5 = C4
     final = float(sample_at(t, v1, FINAL_AT)[0])
     # V1 is held from the end of its own transfer until ph2 rises, but integ2's C8 gates release their charge onto V1
-    # when ph1 falls, and V1 is still recovering from that kick in the non-overlap gap; before ph1e falls it is clean.
+    # when ph1 falls, and V1 is still recovering from that kick in the non-overlap gap. Before ph1e falls it is clean.
     held = crossings(t, data["v(ph1e)"], level, False)
     held = held[(held > STEP_PERIOD[0]) & (held < min(edges[0] for edges in rises))]
     if held.size != 1:

@@ -1,9 +1,4 @@
-"""Figures of the loop bench (benches/loop.sp), printed as 'name = number'.
-
-For each frozen phase: the operating point against the clocked transient's values at the end of that phase
-(R3; more than 10 mV apart and the phase has no margin), then the return ratio from the two injections
-(measure.loop.middlebrook) and its least phase margin (measure.loop.phase_margin).
-"""
+"""Figures of the loop bench, each frozen phase's operating point against the clocked run, and its margins."""
 
 import os
 import sys
@@ -17,7 +12,7 @@ from measure.loop import middlebrook, phase_margin, unity_frequency       # noqa
 from measure.traces import crossings, read_printed, read_wrdata, read_wrdata_ac, sample_at   # noqa: E402
 
 NODES = ["v(v1p)", "v(v1n)", "v(s1p)", "v(s1n)", "v(xi1.cmc)"]
-OP_TOLERANCE = 10e-3
+OP_TOLERANCE = 10e-3     # a frozen operating point further than this from the clocked one gives no margin
 BEFORE_EDGE = 0.3e-9     # read the transient this long before the early phase falls
 
 

@@ -17,15 +17,15 @@ from measure.traces import crossings, read_printed, read_wrdata, sample_at  # no
 PERIOD = 100e-9
 OP_TOLERANCE = 10e-3
 BEFORE_EDGE = 0.3e-9         # operating points are read this long before the early phase falls, as in the loop bench
-SETTLED = 2e-9               # common-mode and reference samples: this long before, clear of the turn-off kicks
+SETTLED = 2e-9               # common-mode and reference samples are read this long before, clear of the kicks
 OP_FROM = 1.45e-6            # the operating points are compared with the first phase ends after this
-RECOVERY_BANDS = {"": 0.05, "10": 0.10}   # CM recovery: within 5 % (the row) and 10 % of the largest error
+RECOVERY_BANDS = {"": 0.05, "10": 0.10}   # CM recovery within 5 % and within 10 % of the largest error
 KICK_FLOOR = 0.5e-3          # a kick or step smaller than this did not arrive
 
 NODES = [f"v({name})" for k in "123" for name in (f"v{k}p", f"v{k}n", f"s{k}p", f"s{k}n", f"xi{k}.cmc")]
 PHASES = ["v(ph1e)", "v(ph2e)"]
 
-# kick source -> what it disturbs, in each frozen phase: (figure, trace, kind)
+# what each kick source disturbs in each frozen phase, as (figure, trace, kind)
 KICKS = {
     "v(q13p_s)": [("step1", "dm1", "step"), ("step3", "dm3", "step")],
     "v(q2p_s)": [("step2", "dm2", "step")],

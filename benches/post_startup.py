@@ -1,9 +1,7 @@
-"""Figures of the start-up benches (benches/startup.sp, benches/startup_en.sp), printed as 'name = number'.
+"""Figures of the start-up benches, the bias branches' start and the settling of the common modes and references.
 
-Reads $SIGNOFF_DIR/startup.dat. Each branch current is averaged over one clock period before it is judged, and a
-branch that is below its threshold at the end of the run has no start time (measure.settle.start_time).
-    python3 benches/post_startup.py supply    -> start_us, counted from the end of the 1 us supply ramp
-    python3 benches/post_startup.py enable    -> start_us, counted from en's rise at 2 us; ioff_ua
+    python3 benches/post_startup.py supply    start_us from the end of the 1 us supply ramp
+    python3 benches/post_startup.py enable    start_us from en's rise at 2 us, and ioff_ua
 """
 
 import os
@@ -21,6 +19,8 @@ PERIOD = 100e-9
 END_SPAN = 0.5e-6                 # the end values are means over the last 0.5 us
 START = {"supply": 1e-6, "enable": 2e-6}
 # branch: (column, sign that makes it positive, threshold)
+# Each threshold is half the branch's least steady value over the corners, which is at ss_cold for every branch
+# (1.20 mA, 7.7, 7.4 and 8.7 uA). A branch is judged on its mean over one clock period.
 BRANCHES = {
     "isupply": ("i(vdd)", -1.0, 0.6e-3),
     "ipbp": ("i(vpbp)", 1.0, 3.8e-6),

@@ -1,10 +1,4 @@
-"""Figures of the trim_transistor bench (benches/trim_transistor.sp), printed as 'name = number'.
-
-Reads $SIGNOFF_DIR/adc.dat. offset_before_mv is the mean ADC sample at the reset code (5.5 to 6.5 us), offset_after_mv
-the mean with the fused code and cal low (51 to 52.5 us), both differential in mV; code is the trimmed code, read
-from the controller's trim_code outputs once done has risen. A trim that never ended, or ended with cal still
-high, has no figures and fails.
-"""
+"""Figures of the trim_transistor bench, the offset before and after the trim in mV, and the trimmed code."""
 
 import os
 import sys
@@ -16,6 +10,7 @@ import numpy as np                                           # noqa: E402
 from measure import MeasureError                              # noqa: E402
 from measure.traces import ADC_NODES, adc_between, read_wrdata, sample_at     # noqa: E402
 
+# ADC windows at the reset code before the trim, and with the fused code and cal low after it
 BEFORE, AFTER = (5.5e-6, 6.5e-6), (51e-6, 52.5e-6)
 
 

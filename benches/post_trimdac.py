@@ -1,9 +1,4 @@
-"""Figures of the trimdac bench (benches/trimdac.sp), printed as 'name = number'.
-
-Reads $SIGNOFF_DIR/charges.txt (the charge per code in fC, Vr and the C4 replica). Figures: lsb_fc (end-point LSB,
-per side), step16_lsb, step32_lsb, step48_lsb (the steps into the major carries), dnl_min_step_lsb (the least of
-them), lsb_out_mv (the LSB at the filter's output, LSB / C4), vr_mv, q_code0_fc, q_code32_fc, q_code63_fc.
-"""
+"""Figures of the trimdac bench, the DAC's LSB a side, its steps at the major carries and its LSB at the output."""
 
 import os
 import sys

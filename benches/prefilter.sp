@@ -1,16 +1,15 @@
-* KORUND-LADDER prefilter: its resistance a side, its pole with the 100 ohm source of the benches, and the capacitance
-* that pole implies (schematic; model/ladder.py --prefilter takes R and C)
+* prefilter bench: resistance a side, the pole with the benches' 100 ohm source, and the capacitance it implies
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
-* pole: 1 V differential ac through 100 ohm a side, outputs open (the sampling switch is off in this bench)
+* pole, 1 V differential through 100 ohm a side, outputs open as with the sampling switch off
 vip ip 0 dc 0.9 ac 0.5
 vin in 0 dc 0.9 ac -0.5
 rsp ip inp 100
 rsn in inn 100
 xpf inp inn outp outn 0 prefilter
 
-* resistance: 0.1 V (at 1.8 V) across the two sides in parallel, about the common mode of vdd/2
+* resistance, 0.1 V across the two sides in parallel, about vdd/2
 vra ra 0 {vdd*0.95/1.8}
 vrb rb 0 {vdd*0.85/1.8}
 xpr ra rb rb ra 0 prefilter

@@ -1,8 +1,4 @@
-* KORUND-LADDER response: three small coherent tones (100 kHz, 500 kHz, 2 MHz) at once; gain and attenuation
-* Figures (schematic), from the ADC's samples (benches/post_adc.py response): gain_500k_db, atten_2m_db (the
-* 100 kHz gain minus the 2 MHz gain) and gain_100k_small_db, and the same from the outputs read 1 ns before each fall
-* of smp (gain_out_*, atten_out_2m_db). Each tone is 0.1 V peak differential through 100 ohm a side; the record is
-* the last 100 periods of the clock (1, 5 and 20 periods of the tones), after 4 us.
+* response bench: three small coherent tones (100 kHz, 500 kHz, 2 MHz) at once, for gain and attenuation
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
@@ -12,6 +8,7 @@
 .include pins.inc
 
 * three tones, 0.05 V peak a side each in antiphase, summed by series sources, through 100 ohm a side
+* The record is the last 100 clock periods after 4 us, 1, 5 and 20 periods of the tones.
 vip1 ip1 0 sin(0.9 0.05 100k 0 0 0)
 vip2 ip2 ip1 sin(0 0.05 500k 0 0 0)
 vip3 ip_src ip2 sin(0 0.05 2meg 0 0 0)

@@ -1,21 +1,4 @@
-* KORUND-LADDER stability: integ2's and integ3's loops, the CMFB loops and the bias cell's loops with their real loads
-* The three integrators as the top level joins them (benches/ladder_harness.inc), frozen in each phase by holding CLK
-* (low = ph2, high = ph1), with the DC bleeds, latch pull-ups and operating-point check of benches/loop.sp (R3):
-* 10 Gohm across each feedback capacitor, 100 Mohm from each summing node to the common-mode level that it holds at
-* the end of that phase in the clocked run, and each CMFB node fed through 10 Mohm from a copy of its own law, offset
-* by its departure from that law at the end of that phase in the clocked run.
-* A clocked run (2.15 us) gives the operating points to compare, and at 1.62 us steps the charge on the three CMFB nodes
-* (5 fC each, 13 to 14 mV of output common mode) for the common-mode recovery. In each frozen phase, AC runs break
-* OTA2's and OTA3's loops at their gates with a Middlebrook probe, and a transient then applies one disturbance at a
-* time: differential charge steps of 20 fC a side into the summing nodes (integ1 and integ3 together, then integ2;
-* integ2 first in ph2, where the other two read V2), a common-mode kick into every output pair, and kicks into vcmi,
-* vtrimn, vtrimp, the gate lines of the vcmi and vtrimn loops (gc, gt) and the core's gate gn. Each disturbance
-* comes through a kit capacitor from a 50 ohm source with a 0.2 ns edge; the capacitors stay on their nodes in every
-* run (50 fF on summing nodes, outputs, trim lines and gate lines, 0.2 pF on vcmi, 9 fF on gn).
-* Figures (schematic, benches/post_stability.py): pm23_deg and its four margins, op_err_mv, the overshoot of each
-* step (step_os_ph1_pct, step_os_pct), the ringing of each kick (cm_kick_pct, bias_os_pct), and cm_recover_periods,
-* the clock periods until every output common mode stays within 5 % of its largest error, read 2 ns before each
-* early phase falls.
+* stability bench: integ2's and integ3's loops, the CMFB loops and the bias cell's loops with their real loads
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param clk_lo=0 clk_hi=1
@@ -23,7 +6,7 @@
 .param t_dm13=1 t_dm2=1 t_ocm=1 t_cmi=1 t_trn=1 t_trp=1 t_gc=1 t_gt=1 t_gn=1 t_cmc=1
 .include ladder_harness.inc
 
-* Middlebrook probes at OTA2's and OTA3's gates: v(g) - v(s) = +-vz/2, and +-iz/2 into the summing nodes
+* Middlebrook probes at OTA2's and OTA3's gates, v(g) - v(s) = +-vz/2 and +-iz/2 into the summing nodes
 vz2p g2p s2p dc 0 ac {vz2/2}
 vz2n g2n s2n dc 0 ac {-vz2/2}
 iz2p 0 s2p dc 0 ac {iz2/2}
@@ -33,7 +16,9 @@ vz3n g3n s3n dc 0 ac {-vz3/2}
 iz3p 0 s3p dc 0 ac {iz3/2}
 iz3n 0 s3n dc 0 ac {-iz3/2}
 
-* DC bleeds (bench only)
+* DC bleeds, bench only, as in the loop bench
+* Each summing node bleeds to the common mode that it holds at the end of the phase in the clocked run, and each
+* CMFB node is fed through 10 Mohm from a copy of its own law, offset by its departure from that law there.
 rb1p s1p v1n 10g
 rb1n s1n v1p 10g
 rb2p s2p v2n 10g
@@ -56,7 +41,9 @@ rcm2 cmt2 xi2.cmc 10meg
 bcm3 cmt3 0 v = v(vref) + (v(v3p) + v(v3n))/2 - v(vcm) + ocm3
 rcm3 cmt3 xi3.cmc 10meg
 
-* differential charge steps: 50 fF from +-0.4 V steps, 20 fC a side
+* differential charge steps, 20 fC a side through 50 fF
+* Each disturbance comes through a kit capacitor from a 50 ohm source with a 0.2 ns edge, and the capacitors stay
+* on their nodes in every run.
 vq13p q13p_s 0 pwl(0 0 {t_dm13} 0 {t_dm13+0.2n} 0.4)
 vq13n q13n_s 0 pwl(0 0 {t_dm13} 0 {t_dm13+0.2n} -0.4)
 rq13p q13p_s q13p 50
@@ -87,7 +74,7 @@ xkc1 xi1.cmc kc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xkc2 xi2.cmc kc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xkc3 xi3.cmc kc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* bias kicks
+* bias kicks into vcmi (0.2 pF), vtrimn, vtrimp, the gate lines gc and gt, and the core's gn (9 fF)
 vkcmi kcmi_s 0 pwl(0 0 {t_cmi} 0 {t_cmi+0.2n} 0.25)
 rkcmi kcmi_s kcmi 50
 xkcmi vcmi kcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -111,10 +98,10 @@ xkgn xbias.gn kgn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* clocked run: the operating points to compare, then the step on the CMFB nodes
-* The CMFB and summing nodes float and the step is 5 fC: the default charge tolerance (10 fC) left a false plateau
-* of 13 % in integ3's common-mode recovery at ss_cold, gone at 1e-18 C or with a 0.1 ns step. An option given in
-* .control holds only until the next reset, so it follows the reset here.
+* clocked run, the operating points to compare, then a 5 fC step on each CMFB node at 1.62 us
+* The CMFB and summing nodes float and the step is small. The default charge tolerance (10 fC) left a false
+* plateau of 13 % in integ3's common-mode recovery at ss_cold, gone at 1e-18 C or with a 0.1 ns step. An option
+* given in .control holds only until the next reset, so chgtol follows the reset.
 alterparam t_cmc=1.62u
 reset
 option chgtol=1e-18
@@ -191,6 +178,7 @@ reset
 ac dec 20 1k 10g
 wrdata loop3_i_ph2.dat i(vz3p) i(vz3n)
 alterparam iz3=0
+* disturbance times, integ2's step first in ph2, where the other two read V2
 alterparam t_dm2=30n
 alterparam t_dm13=130n
 alterparam t_ocm=230n

@@ -1,17 +1,4 @@
-* KORUND-LADDER startup: the whole macro from 0 V, supply, en and vcm ramped together over 1 us
-* The bias starts with all its real loads (three OTAs and CMFBs, the reference buffers, the trim DAC, the switches
-* and the ADC on the outputs, benches/harness.inc); the clock starts at the end of the ramp and the phases come from
-* clkgen. Branch currents, each averaged over one clock period (benches/post_startup.py), against half of each
-* branch's least steady value over tt, ss_hot, ss_cold and ff_cold (ss_cold is the least for every branch: 1.20 mA,
-* 7.7, 7.4 and 8.7 uA), fixed here:
-*   isupply  the macro's whole supply current                                        > 0.6 mA
-*   ipbp     vbp branch: a probe copy of one OTA tail finger from the supply          > 3.8 uA
-*   ipbn     vbn branch: a probe copy of two sink fingers, drain at 0.3 V             > 3.7 uA
-*   ipref    vref replica: a probe copy of one PMOS source finger, drain at 0.9 V     > 4.3 uA
-* Figures (schematic): start_us, from the end of the ramp until the last branch is past its threshold for good (no
-* value if a branch is below it at the end of the run); cm_settle_us, until the three integrators' output common
-* modes stay within 50 mV of vcm; refs_settle_us, until vcmi, vtrimp and vtrimn, averaged over a clock period, stay
-* within 2 mV of their values at the end; and each branch's value at the end.
+* startup bench: the whole macro from 0 V, supply, en and vcm ramped together over 1 us
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=1p
@@ -19,6 +6,7 @@
 .param t5_v={vdd} t4_v=0 t3_v=0 t2_v=0 t1_v=0 t0_v=0
 .include harness.inc
 .include pins.inc
+* The bias starts with all its real loads, and the clock starts at the end of the ramp.
 .param supply_from=0 supply_ramp=1u en_rise=1u clk_at=1u
 
 * inputs at vcm, ramped with it, through 100 ohm a side
@@ -28,6 +16,8 @@ vin in_src 0 pwl(0 0 1u 0.9)
 rin in_src inn 100
 
 * probes on the bias nets (bench only), fed from the ADC's supply so that the macro's meter does not see them
+* Each copies a branch of the OTAs: one tail finger (vbp), two sink fingers with the drain at 0.3 V (vbn) and one
+* PMOS source finger with the drain at 0.9 V (vref).
 xpbp dbp xdut.vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpbp dbp 0 0
 xpbn dbn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=2 mult=2 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08

@@ -1,8 +1,7 @@
-* KORUND-LADDER startup_en: the whole macro with its supply up and en rising at 2 us (1 ns edge)
-* As the startup bench (the same branches, thresholds and figures, benches/post_startup.py), with the clock running
-* throughout; start_us counts from en's rise. Also ioff_ua: the macro's supply current with en low (1.5 to 2 us).
+* startup_en bench: the whole macro with its supply up and en rising at 2 us (1 ns edge)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+* the clock runs throughout
 .param fclk=10e6 duty=0.5 en_at=2u
 .param cal_v=0 swap_v=0 cmpclk_v=0
 .param t5_v={vdd} t4_v=0 t3_v=0 t2_v=0 t1_v=0 t0_v=0
@@ -15,7 +14,7 @@ rip ip_src inp 100
 vin in_src 0 0.9
 rin in_src inn 100
 
-* probes on the bias nets (bench only), fed from the ADC's supply so that the macro's meter does not see them
+* probes on the bias nets as in the startup bench
 xpbp dbp xdut.vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpbp dbp 0 0
 xpbn dbn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=2 mult=2 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08

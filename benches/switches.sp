@@ -1,31 +1,20 @@
-switches: on-resistance of tgate, nsw and bootsw over their signal ranges; bootsw voltage stress
-* KORUND-LADDER switches bench.
-* tgate and nsw: .dc sweeps of the signal level (tgate 0.65..1.15 V, nsw 0.4..0.6 V, 10 mV steps), gates
-* from the supplies. Each switch has two copies: one terminal at the level, the other fed +1 uA or -1 uA;
-* Ron = (V(b+) - V(b-)) / 2 uA, so offsets cancel and only the small-signal slope is left.
-* bootsw: transient at 10 MHz with its phases from clkgen (ph1, ph1b, each also loaded by 1 pF), vin from a
-* level source through the 1 kohm res_high_po and 26 pF MIM prefilter, vout on a 1 pF MIM sampling
-* capacitor. Levels 0.65, 0.9, 1.15 V, each with +2 uA and -2 uA into vout; Ron = difference of the
-* voltages across the switch, 3 ns before ph1 falls, over 4 uA. During ph2 a tgate drives vout to the
-* other end of the range, as the integrator does, so that each closing sees the largest step (settled: Ron C is under 1 ns).
-* vmax_bootsw_v: the largest voltage between any two terminals of any bootsw device (body included)
-* over the whole run, in the 0.65 V and 1.15 V copies.
+switches: on-resistance of tgate, nsw and bootsw over their signal ranges, and bootsw's voltage stress
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 vdd vdd 0 {vdd}
 vss vss 0 0
-* --- tgate (en = vdd, enb = vss) ---
+* tgate, two copies fed +1 uA and -1 uA, so that Ron = (V(b+) - V(b-)) / 2 uA without offsets
 vt ta 0 0.9
 xt1 ta tb1 vdd vss vdd vss tgate
 xt2 ta tb2 vdd vss vdd vss tgate
 it1 0 tb1 1u
 it2 tb2 0 1u
-* --- nsw (gate at vdd) ---
+* nsw, the same with its gate at vdd
 vn na 0 0.5
 xn1 na nb1 vdd vss nsw
 xn2 na nb2 vdd vss nsw
 in1 0 nb1 1u
 in2 nb2 0 1u
-* --- bootsw, phases from clkgen ---
+* bootsw, phases from clkgen with the phases' own loads
 vck ckx 0 pulse(0 {vdd} 10n 1.25n 1.25n 48.75n 100n)
 rck ckx clk 50
 ven enx 0 pwl(0 0 5n 0 6n {vdd})
@@ -40,19 +29,23 @@ xl6 ph1eb vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xl7 ph2e vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xl8 ph2eb vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xl9 smp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* sw_leg: bootsw from the prefilter onto a 1 pF sampling capacitor, with a test current i into vout
 .subckt sw_leg lev oth vdd vss ph1 ph1b ph2 ph2b i=2u
-* prefilter: 1 kohm res_high_po (as in the prefilter cell) and 26 pF (10 x 25.35 um MIM squares)
+* prefilter, 1 kohm of res_high_po as in the prefilter cell and 26 pF of MIM squares
 xr lev vi vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 xcp vi vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=10 mf=10
 xb vi vo ph1 ph1b vdd vss bootsw
-* sampling capacitor, 1 pF; during ph2 the integrator drives its input plate elsewhere: here to the other end
-* of the range (the worst step the switch sees when it closes), through a tgate
+* sampling capacitor, 1 pF, driven through a tgate to the other end of the range in ph2
+* The integrator drives this plate elsewhere in ph2, so each closing sees the largest step, and it still settles as
+* Ron C is under 1 ns.
 xcs vo vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrs vo oth ph2 ph2b vdd vss tgate
-* test current into vo, from 250 ns when the phases run; a 1 Gohm bench bleed gives vo its operating point
+* test current into vo from 250 ns, when the phases run, and a 1 Gohm bench bleed for vo's operating point
 ii vss vo pwl(0 0 250n 0 251n {i})
 rbl vo oth 1g
 .ends sw_leg
+* levels 0.65, 0.9 and 1.15 V, each with +2 uA and -2 uA, so that Ron is the difference of the voltages across the
+* switch over 4 uA
 vb1 lb1 0 0.65
 vb2 lb2 0 0.9
 vb3 lb3 0 1.15
@@ -79,7 +72,7 @@ let ron_tgate_min_kohm = vecmin(ront)/1e3
 dc vn 0.4 0.6 0.01
 let ronn = (v(nb1) - v(nb2))/2u
 let ron_nsw_kohm = vecmax(ronn)/1e3
-* bootsw: seven clock periods; the last ph1 falls near 658 ns
+* bootsw over seven clock periods, read 3 ns before the last fall of ph1 near 658 ns
 tran 0.05n 665n
 meas tran tend when v(ph1)=0.9 fall=last
 let tm = tend - 3n
@@ -103,8 +96,9 @@ let ron_tgate_kohm = dc1.ron_tgate_kohm
 let ron_tgate_min_kohm = dc1.ron_tgate_min_kohm
 let ron_nsw_kohm = dc2.ron_nsw_kohm
 let ron_max_kohm = mx(mx(ron_tgate_kohm, ron_nsw_kohm), ron_bootsw_kohm)
-* device terminal pairs (body included): ms(vi g vo b) mi(vi g b) mb(b phb vss) mt(vdd g t) mp(t p g)
-* mq(t g p) mr(p ph b vss) mg2(g vdd x) mg1(x phb vss) cb(t b)
+* vmax_bootsw_v, the largest voltage between two terminals of any device over the run, in the 0.65 V and 1.15 V
+* copies. Terminal pairs, body included: ms(vi g vo b) mi(vi g b) mb(b phb vss) mt(vdd g t) mp(t p g) mq(t g p)
+* mr(p ph b vss) mg2(g vdd x) mg1(x phb vss) cb(t b)
 let vm = 0
 foreach k xb1p xb3p
 let vi = v({$k}.vi)

@@ -1,6 +1,4 @@
-* KORUND-LADDER tone_clk: the tone deck with the ADC model clocked from CLK instead of smp (R7's comparison, by hand)
-* Figures (schematic), from benches/post_adc.py tone_clk: as the tone bench, with the samples taken at each fall of
-* the ADC's own copy of CLK (v(adcclk)); the outputs are still read 1 ns before each fall of smp.
+* tone_clk bench: the tone bench with the ADC model clocked from CLK instead of smp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
@@ -13,7 +11,7 @@ xadcc2 adcclkb adcclk vdda 0 harness_inv
 xadc outp outn adcclk vcm adcbp adcbn vdda 0 harness_adc
 .include pins.inc
 
-* 0.25 V peak a side in antiphase: 1 Vpp differential, through 100 ohm a side
+* 0.25 V peak a side in antiphase, 1 Vpp differential, through 100 ohm a side
 vip ip_src 0 sin(0.9 0.25 100k 0 0 0)
 rip ip_src inp 100
 vin in_src 0 sin(0.9 -0.25 100k 0 0 0)

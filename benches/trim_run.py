@@ -1,19 +1,4 @@
-"""The trim bench (a signoff command bench): one mismatch sample of the production offset trim.
-
-The successive-approximation search is a calibration record, about 35 CPU-minutes a sample on transistors
-(benches/trim_transistor.sp runs it so, outside CI), so the search runs on the model, with every figure it needs
-from transistor runs of the same sample and corner:
-  1. the whole macro, inputs at vcm through 100 ohm a side, ADC on smp, three windows: code 32 with cal low
-     (offset before trim), code 32 with cal high, code 33 with cal high (the LSB); from the second window on the
-     comparator strobes every period behind its swap gates, as it does during a trim, so its kick is in the levels;
-  2. the comparator behind its swap gates, strobed from the clock generator's ph1: its threshold in both swap
-     states from input ramps of one step a strobe, a coarse one and then a fine one about each threshold;
-  3. .noise of the comparator in its integrating phase, for its per-strobe noise;
-  4. rtl/trim_ctrl.sv in Icarus against the model (tb/trim_model_tb.sv), with noise seeded by the sample.
-Figures: offset_before_mv and offset_cal_mv (schematic), lsb_mv (schematic), vos_mv and vos_swap_mv (schematic,
-the thresholds referred to the comparator's inputs), noise_mv (estimate from .noise), code, offset_after_mv (model:
-the cal-low level moved by the trimmed code's LSBs).
-"""
+"""Trim bench, one mismatch sample of the production offset trim, searched on the model from transistor runs."""
 
 import os
 import re
@@ -38,13 +23,14 @@ NOISE_STOP = 0.5e9
 # with the filter's own modes (a 2.3 us period under a 0.63 us envelope), later at the ss corners than at tt, so the
 # first window waits until 4.8 us. The second window starts 1.0 us after cal rises, where the filter's step response
 # averages to its final value. The third starts 1.1 us after the code step and still holds about 3 % of its
-# overshoot, so lsb_mv reads 0.03 to 0.05 mV high, alike in every sample.
+# overshoot, so lsb_mv reads 0.03 to 0.05 mV high, alike in every sample. From the second window on the comparator
+# strobes every period behind its swap gates, as during a trim, so that its kick is in the levels.
 WINDOWS = {"v32": (4.8e-6, 5.3e-6), "v32_cal": (6.3e-6, 6.8e-6), "v33_cal": (7.9e-6, 8.4e-6)}
 CAL_AT = WINDOWS["v32"][1]
 CODE_AT = WINDOWS["v32_cal"][1]
 
 # The print step of 5 ns is also ngspice's largest time step. The macro's time steps are then set by its clock
-# edges alone; a 0.5 ns step doubled the run's CPU time and moved every level alike by less than 0.03 mV.
+# edges alone. A 0.5 ns step doubled the run's CPU time and moved every level alike by less than 0.03 mV.
 TOP_DECK = """* trim bench, run 1: the macro at code 32 (cal low, then high) and code 33 (cal high)
 .include {header}
 .include {netlist}
@@ -235,6 +221,9 @@ def comparator_noise(path):
 
 def trim_sample(folder, header, netlist, corner="", seed=1):
     """Figures of one trim at the header's corner (corner: extra deck lines, e.g. another .temp and vdd)."""
+    # The search would take about 35 CPU-minutes a sample on transistors (benches/trim_transistor.sp), so it runs
+    # on the model, fed by transistor runs of the same sample and corner: the macro's levels, the comparator's
+    # thresholds in both swap states and its noise.
     segments = [(0.0, 32), (CODE_AT, 33)]
     ngspice(folder, "top.sp", TOP_DECK.format(header=header, netlist=netlist, root=ROOT, corner=corner,
                                               saved=" ".join(SAVED), cal_at=f"{CAL_AT:.6g}", cal_edge=f"{CAL_AT + 1e-9:.6g}",
@@ -246,7 +235,10 @@ def trim_sample(folder, header, netlist, corner="", seed=1):
     vos0, vos1 = comparator_thresholds(folder, header, netlist, corner)
     ngspice(folder, "noise.sp", NOISE_DECK.format(header=header, netlist=netlist, corner=corner))
     noise = comparator_noise(os.path.join(folder, "noise.dat"))
+    # rtl/trim_ctrl.sv against the model (tb/trim_model_tb.sv), its noise seeded by the sample
     code = model_trim(PROGRAM, levels["v32"], levels["v32_cal"], lsb, vos0, vos1, noise, seed)
+    # offset_after_mv is the model's, the cal-low level moved by the code's LSBs, and noise_mv an estimate from
+    # .noise. The other figures are the schematic's.
     return {"offset_before_mv": levels["v32"], "offset_cal_mv": levels["v32_cal"], "lsb_mv": lsb,
             "vos_mv": vos0, "vos_swap_mv": vos1, "noise_mv": noise, "code": code,
             "offset_after_mv": levels["v32"] - lsb * (code - 32)}

@@ -1,12 +1,4 @@
-* KORUND-LADDER trim_transistor: the production offset trim on the whole macro, all on transistors, one mismatch
-* sample a run (about 35 min of CPU a run at tt; `make trim-transistor` runs it, outside CI)
-* The trim controller (rtl/trim_ctrl.sv, in tb/trim_cosim.sv with the tester's fuse step) runs in Icarus through
-* ngspice's d_cosim; it drives cal, swap, cmp_clk and t5..t0 through 200 ohm, and reads cmp_out.
-* The inputs sit at vcm through 100 ohm a side throughout. Figures (schematic, benches/post_trim_transistor.py):
-*   offset_before_mv: output offset at the reset code 32, before the trim (ADC samples, 5.5 to 6.5 us, past the
-*   start-up transient); offset_after_mv: output offset with the fused code, cal low (ADC samples, 51 to 52.5 us);
-*   code: the trimmed code. The trim starts at 6.5 us and takes 32 + 2 x 6 x 32 clock periods (41.6 us), each
-*   decision the majority of the comparator's last 9 strobes in its 32 periods.
+* trim_transistor bench: the production offset trim on the whole macro, on transistors, one mismatch sample a run
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
@@ -16,8 +8,10 @@
 rip vcm_src inp 100
 rin vcm_src inn 100
 
-* --- the controller, in Icarus: din = {clk, rst_n, start, cmp_out}, dout = {cal swap cmp_clk code[5:0] done trim_code[5:0]}
+* trim controller with the tester's fuse step (tb/trim_cosim.sv), in Icarus through d_cosim
+* din = {clk, rst_n, start, cmp_out}, dout = {cal swap cmp_clk code[5:0] done trim_code[5:0]}
 vrst rst_src 0 pwl(0 0 0.3u 0 0.301u {vdd})
+* start at 6.52 us, after which the trim takes 32 + 2 x 6 x 32 clock periods (41.6 us)
 vstart start_src 0 pwl(0 0 6.52u 0 6.521u {vdd} 7u {vdd} 7.001u 0)
 aread [clk rst_src start_src cmp_out] [d_clk d_rst d_start d_cmp] trim_in
 .model trim_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p)
@@ -46,6 +40,7 @@ rk1 k1 0 1meg
 rk0 k0 0 1meg
 
 .save v(adcbp) v(adcbn) v(adcrbp) v(adcrbn) v(adcrefp) v(adcrefn) v(smp) v(done) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(cal)
+* About 35 CPU-minutes a run at tt, so this bench runs by hand (make trim-transistor), outside CI.
 .tran 1n 52.6u
 .control
 run

@@ -1,15 +1,5 @@
-* KORUND-LADDER trimdac: the trim DAC's charge per code into held summing nodes; LSB and the major-carry steps
-* The DAC runs from the macro's own clock generator (10 MHz CLK through 50 ohm, 1 ns edges) and its references
-* from the bias cell (vtrimp, vtrimn and vcmi, as in the macro). Its code (static levels from the controller,
-* through 50 ohm) is 32 until 2.01 us (the references settle), then 0, 15, 16, 31, 32, 47, 48, 63 for two periods
-* each, changed early in ph1; the second period of each is measured. Summing nodes: a measuring fixture for this
-* block bench, each held at 0.5 V (vcmi) by a source through 10 ohm and a 0 V ammeter, standing in for integrator
-* 1's virtual ground in ph2. The charge of a code is the ammeter current integrated over one whole period, from
-* the middle of ph1 to the middle of the next ph1, so that switch charge at every edge counts.
-* Figures (benches/post_trimdac.py): lsb_fc (end points), the steps at the three major carries 15 -> 16, 31 -> 32
-* and 47 -> 48, where the most units change line, and dnl_min_step_lsb, the least of them in LSB. The bits do not
-* add exactly: the references' draw depends on the code (cells/trimdac.spice), so steps are read, not summed.
-* Accuracy: ngspice's default charge tolerance (1e-14 C) is 8 LSB; 1e-17 C holds it to about 0.01 LSB.
+* trimdac bench: the trim DAC's charge per code into held summing nodes, its LSB and its major-carry steps
+* ngspice's default charge tolerance (1e-14 C) is 8 LSB, and 1e-17 C holds the charge to about 0.01 LSB.
 .options chgtol=1e-17 abstol=1e-14
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -33,7 +23,9 @@ Xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb smp vdd vss clkgen
 Csmp smp vss 0.3p
 Xbias en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd vss bias
 
-* the code
+* code through 50 ohm, 32 until 2.01 us while the references settle
+* Then 0, 15, 16, 31, 32, 47, 48 and 63 for two periods each, changed early in ph1. The references' draw depends on
+* the code, so the steps at the carries are read directly, not summed from single bits.
 Vd5 dsrc5 0 PWL(0 {vdd} 2010.0n {vdd} 2011.0n 0 2810.0n 0 2811.0n {vdd})
 Vd4 dsrc4 0 PWL(0 0 2410.0n 0 2411.0n {vdd} 2810.0n {vdd} 2811.0n 0 3210.0n 0 3211.0n {vdd})
 Vd3 dsrc3 0 PWL(0 0 2210.0n 0 2211.0n {vdd} 2410.0n {vdd} 2411.0n 0 2610.0n 0 2611.0n {vdd} 2810.0n {vdd} 2811.0n 0 3010.0n 0 3011.0n {vdd} 3210.0n {vdd} 3211.0n 0 3410.0n 0 3411.0n {vdd})
@@ -47,14 +39,14 @@ Rd2 dsrc2 d2 50
 Rd1 dsrc1 d1 50
 Rd0 dsrc0 d0 50
 
-* measuring fixture: 0.5 V through 10 ohm and an ammeter on each summing node
+* measuring fixture in place of integrator 1's virtual ground, 0.5 V through 10 ohm and an ammeter a side
 Vsk sk 0 0.5
 Rskp sk akp 10
 Rskn sk akn 10
 Vamp akp sump 0
 Vamn akn sumn 0
 
-* reference for the output scale: a 1.0 pF MIM like C4 (the filter's input capacitor), charged by 0.1 V
+* reference for the output scale, a 1.0 pF MIM like C4 charged by 0.1 V
 Vc4 c4s 0 PWL(0 0 10n 0 11n 0.1)
 Vac4 c4s c4a 0
 XC4 c4a vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -66,6 +58,8 @@ Xdac d5 d4 d3 d2 d1 d0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sump sumn vcmi vt
 .control
 set num_threads=1
 tran 0.5n 3.63u
+* charge of each code over its second period, from the middle of ph1 to the middle of the next, so that switch
+* charge at every edge counts
 meas tran ap_0 integ i(vamp) from=2125.0n to=2225.0n
 meas tran an_0 integ i(vamn) from=2125.0n to=2225.0n
 meas tran ap_15 integ i(vamp) from=2325.0n to=2425.0n

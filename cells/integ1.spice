@@ -1,41 +1,24 @@
-* KORUND-LADDER integ1: first integrator of the LDI leapfrog (the source-terminated end of the ladder).
-*
-* Charge per clock period, differential (architecture, 'The mapping'; model/ladder.py):
-*   C7 (V1[n] - V1[n-1]) = C4 Vin[n-1/2] - C5 V1[n] - C6 V2[n] + Qdac
-* C4 samples the input on ph1 through the bootstrapped switch (or vcm while cal is high) and dumps on ph2 (delayed,
-* non-inverting by the cross-connection); C5 (damping, from V1) and C6 (from V2) are non-delayed branches on ph2:
-* left plate to the signal and right plate to the summing node on ph2, both plates reset on ph1. V2 is held during
-* ph2 (integ2 transfers on ph1), so integ1 reads it while it stands still. V1 changes on ph2 and is held on ph1,
-* when integ2's C8 samples it.
-* Signs: a branch whose left plate sees X_p and whose right plate is on OTA input inp (whose feedback cap C7 comes
-* from outn) adds +C X / C7 to V1 = v1p - v1n. So C4 samples vinn into the inp side, C5 and C6 see v1n and v2n there.
-* Trim DAC: its charge enters sump (= OTA inp) and sumn; +q into sump raises V1 by 2q / C7.
-*
-* Capacitors, unit U = cap_mim_m3_1 7 x 7 um = 2 fF/um^2 x 7.15^2 = 102.245 fF (whole units; one trimmed unit):
-*   C4 = C5 = C6 = 10 U = 1.0225 pF;  C7 = C4 / 0.370889 = 26.962 U = 26 U + one 6.728 x 7 um unit (0.962 U).
-*   kT/C and the prefilter's loading (1.1 %) set C4 near 1 pF; C7 follows from the ratio.
-* Switches (R4): signal-side plates (0.65 .. 1.15 V) through lvt transmission gates (tgate), virtual-ground plates at
-* vcmi = 0.5 V through NMOS switches (nsw) on the early phases, which open first (bottom-plate sampling).
-*
-* Ports: vinp vinn (from the prefilter), v1p v1n (this output), v2p v2n (integ2's output), sump sumn (summing
-* nodes, for the trim DAC), gp gn (OTA1's input gates, joined to sump sumn by the parent), cal (logic: C4
-* samples vcm), vcm, vcmi, OTA biases vbp vbpc vbnc vbn, CMFB reference vref, the eight phases, vdd vss.
+* integ1: first integrator of the LDI leapfrog, the source-terminated end of the ladder
 .subckt integ1 vinp vinn v1p v1n v2p v2n sump sumn gp gn cal vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss
 
-* --- OTA1 and its common-mode feedback. The OTA's inputs gp gn are ports of their own, which the parent joins to
-* the summing nodes sump sumn: the one place where the loop bench can break the differential loop to measure its
-* return ratio (R2). In the drawn block they are two labelled pieces of one net, joined at the top level.
+* --- OTA1 and its common-mode feedback
+* The OTA's inputs gp gn are ports of their own, which the parent joins to sump sumn, so that the loop bench can
+* break the differential loop there. In the drawn block they are two labelled pieces of one net, joined at the top
+* level.
 xota gp gn v1p v1n cmc ota_fn ota_fp vbp vbpc vbnc vbn vdd vss ota_core
 xcmfb v1p v1n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb_core
 
-* --- C7: integrating capacitors, outn -> inp and outp -> inn (negative feedback); bottom plate on the output
+* --- C7: integrating capacitors, outn -> inp and outp -> inn, bottom plate on the output
+* C7 (V1[n] - V1[n-1]) = C4 Vin[n-1/2] - C5 V1[n] - C6 V2[n] + Qdac, with C7 = C4 / 0.370889, 26 units and one
+* 6.728 x 7 um unit. A left plate on X_p with its right plate on inp adds +C X / C7 to V1 = v1p - v1n, and trim
+* charge +q into sump raises V1 by 2q / C7.
 xc7a sump v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc7at sump v1n sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
 xc7b sumn v1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc7bt sumn v1p sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
 
-* --- cal gating: C4's input switch runs on g1 = ph1 and not cal; its vcm switch on c1 = ph1 and cal
+* --- cal gating, g1 = ph1 and not cal for C4's input switch, c1 = ph1 and cal for its vcm switch
 xical cal calb vdd vss integ1_inv
 xng1 ph1b cal g1 vdd vss integ1_nor2
 xig1 g1 g1b vdd vss integ1_inv
@@ -43,6 +26,8 @@ xnc1 ph1b calb c1 vdd vss integ1_nor2
 xic1 c1 c1b vdd vss integ1_inv
 
 * --- C4: input branch, samples on ph1, dumps on ph2 (inp side samples vinn, inn side samples vinp)
+* Ten 7 x 7 um units (1.0225 pF), near 1 pF for kT/C and the prefilter's 1.1 % loading. Virtual-ground plates at
+* vcmi switch through nsw on the early phases, which open first, and signal plates through tgate.
 xc4a r4a l4a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs4a_in vinn l4a g1 g1b vdd vss s4a_t s4a_g s4a_b s4a_x bootsw_core
 xs4a_cal vcm l4a c1 c1b vdd vss tgate
@@ -69,6 +54,7 @@ xs5b_sum r5b sumn ph2e vss nsw
 xs5b_rst r5b vcmi ph1e vss nsw
 
 * --- C6: from V2, non-delayed on ph2 (inp side sees v2n)
+* V2 stands still in ph2, as integ2 transfers on ph1.
 xc6a r6a l6a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10 mf=10
 xs6a_sig v2n l6a ph2 ph2b vdd vss tgate
 xs6a_cm vcm l6a ph1 ph1b vdd vss tgate
@@ -82,9 +68,9 @@ xs6b_rst r6b vcmi ph1e vss nsw
 
 .ends integ1
 
-* Minimum-size static gates for the cal gating (they switch once a period; speed is not critical beyond 0.2 ns).
+* integ1_inv, integ1_nor2: small static gates for the cal gating, which switches once a period
 .subckt integ1_inv a y vdd vss
-* 2/0.15 PMOS over 1/0.15 NMOS: about 0.1 ns edges into one switch control
+* about 0.1 ns edges into one switch control
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends integ1_inv

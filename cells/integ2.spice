@@ -1,35 +1,23 @@
-* KORUND-LADDER integ2: the middle integrator of the LDI leapfrog (the ladder's series inductor).
-*
-* Charge per clock period, differential (architecture, 'The mapping'; model/ladder.py):
-*   C10 (V2[n] - V2[n-1]) = C8 V1[n-1] + C9 V3[n-1]
-* Both branches are non-delayed on ph1: left plate to the signal and right plate to the summing node on ph1, both
-* plates reset on ph2. V1 and V3 are held during ph1 (integ1 and integ3 transfer on ph2), so integ2 reads them while
-* they stand still; V2 changes on ph1 and is held during ph2, when integ1's C6 and integ3's C11 read it.
-* Signs: a left plate on X_p with its right plate on OTA input inp (C10 from outn) adds +C X / C10 to V2.
-*
-* Capacitors, unit U = cap_mim_m3_1 7 x 7 um = 102.245 fF:
-*   C8 = C9 = 4 U = 0.409 pF (the smallest branch pair whose kT/C stays under the first integrator's);
-*   C10 = C8 / 0.156434 = 25.570 U = 25 U + one 3.926 x 7 um unit (0.570 U).
-* The large C10 against small inputs makes this the lightest-loaded OTA: its feedback factor is 0.75 in transfer.
-*
-* Ports: v1p v1n (integ1's output), v3p v3n (integ3's output), v2p v2n (this output), sump sumn (summing
-* nodes), gp gn (OTA2's input gates, joined to sump sumn by the parent), vcm, vcmi, OTA biases,
-* CMFB reference vref, phases, vdd vss.
+* integ2: middle integrator of the LDI leapfrog, the ladder's series inductor
 .subckt integ2 v1p v1n v3p v3n v2p v2n sump sumn gp gn vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss
 
-* --- OTA2 and its common-mode feedback. Its inputs gp gn are ports, joined to the summing nodes sump sumn by
-* the parent, so that the loop bench can break the loop there (R2); as integ1.
+* --- OTA2 and its common-mode feedback, inputs gp gn joined to sump sumn by the parent as in integ1
 xota gp gn v2p v2n cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb v2p v2n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * --- C10: integrating capacitors, outn -> inp and outp -> inn
+* C10 (V2[n] - V2[n-1]) = C8 V1[n-1] + C9 V3[n-1], with C10 = C8 / 0.156434, 25 units and one 3.926 x 7 um unit.
+* A left plate on X_p with its right plate on inp adds +C X / C10 to V2. Against the small inputs C10 makes this
+* the lightest-loaded OTA, with a feedback factor of 0.75 in transfer.
 xc10a sump v2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25 mf=25
 xc10at sump v2n sky130_fd_pr__cap_mim_m3_1 w=3.926 l=7
 xc10b sumn v2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=25 mf=25
 xc10bt sumn v2p sky130_fd_pr__cap_mim_m3_1 w=3.926 l=7
 
 * --- C8: from V1, non-delayed on ph1 (inp side sees v1p)
+* Four units (0.409 pF), the smallest pair whose kT/C stays under the first integrator's. V1 and V3 stand still in
+* ph1, as integ1 and integ3 transfer on ph2.
 xc8a r8a l8a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4 mf=4
 xs8a_sig v1p l8a ph1 ph1b vdd vss tgate
 xs8a_cm vcm l8a ph2 ph2b vdd vss tgate

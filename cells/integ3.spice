@@ -1,27 +1,15 @@
-* KORUND-LADDER integ3: the last integrator of the LDI leapfrog (the load-terminated end), driving the outputs.
-*
-* Charge per clock period, differential (architecture, 'The mapping'; model/ladder.py):
-*   C13 (V3[n] - V3[n-1]) = -C11 V2[n] - C12 V3[n]
-* Both branches are non-delayed on ph2. V2 is held during ph2; V3 changes on ph2 and is held during ph1, when
-* integ2's C9, the ADC (on smp) and, during trim, the comparator read it.
-* Signs: a left plate on X_n with its right plate on OTA input inp (C13 from outn) adds -C X / C13 to V3, so C11
-* sees v2n and C12 sees v3n on the inp side.
-*
-* Capacitors, unit U = cap_mim_m3_1 7 x 7 um = 102.245 fF:
-*   C11 = C12 = 10 U = 1.0225 pF; C13 = C11 / 0.370889 = 26 U + one 6.728 x 7 um unit (0.962 U), as integ1.
-*
-* Ports: v2p v2n (integ2's output), v3p v3n (this output, the macro's output), sump sumn (summing nodes),
-* gp gn (OTA3's input gates, joined to sump sumn by the parent), vcm, vcmi, OTA biases, CMFB
-* reference vref, phases, vdd vss.
+* integ3: last integrator of the LDI leapfrog, the load-terminated end, driving the outputs
 .subckt integ3 v2p v2n v3p v3n sump sumn gp gn vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss
 
-* --- OTA3 and its common-mode feedback. Its inputs gp gn are ports, joined to the summing nodes sump sumn by
-* the parent, so that the loop bench can break the loop there (R2); as integ1.
+* --- OTA3 and its common-mode feedback, inputs gp gn joined to sump sumn by the parent as in integ1
 xota gp gn v3p v3n cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb v3p v3n vcm vref cmc ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * --- C13: integrating capacitors, outn -> inp and outp -> inn
+* C13 (V3[n] - V3[n-1]) = -C11 V2[n] - C12 V3[n], with C13 = C11 / 0.370889 as in integ1 and C11 = C12 = 10 units.
+* A left plate on X_n with its right plate on inp adds -C X / C13 to V3. V3 holds in ph1, when integ2's C9, the
+* ADC and, during trim, the comparator read it.
 xc13a sump v3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
 xc13at sump v3n sky130_fd_pr__cap_mim_m3_1 w=6.728 l=7
 xc13b sumn v3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=26 mf=26
@@ -51,11 +39,11 @@ xs12b_cm vcm l12b ph1 ph1b vdd vss tgate
 xs12b_sum r12b sumn ph2e vss nsw
 xs12b_rst r12b vcmi ph1e vss nsw
 
-* --- output load: 8.5 x 8.5 um MIM a side (about 0.15 pF). In ph2, C12 in parallel with C13 makes OTA3's loop
-* the fastest in the macro (148 MHz at ss, 1.71 V, -40 C with low MIM and resistors); a charge step then settled V3
-* before V2 had come back from the dip that the same step puts on it through C11, and V2's return carried V3 12.6 %
-* past its final value. With this load the two recoveries overlap: 8.2 % there, 2.6 % at ff, 1.71 V, 105 C
-* (stability bench on signoff/crossings/crossings.toml).
+* --- output load, 8.5 x 8.5 um MIM a side (about 0.15 pF)
+* In ph2, C12 in parallel with C13 makes OTA3's loop the fastest in the macro (148 MHz at ss, 1.71 V, -40 C with
+* low MIM and resistors). Without this load a charge step settled V3 before V2 came back from the dip that the same
+* step puts on it through C11, and V2's return carried V3 12.6 % past its final value. With it the two recoveries
+* overlap (8.2 % there, 2.6 % at ff, 1.71 V, 105 C).
 xcl3p v3p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcl3n v3n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 

@@ -1,31 +1,22 @@
-* KORUND-LADDER top level: fully differential third-order switched-capacitor Butterworth anti-alias filter,
-* fs = 10 MHz, fc = 500 kHz, gain -6.02 dB, with its production offset trim path.
-*
-*  inp/inn -[prefilter]-[bootsw]-> integ1 -> integ2 -> integ3 -> outp/outn -> ADC (samples on smp)
-*                                    ^ trimdac (t5..t0)             '-[swap]-> comparator -> cmp_out
-*  clk -> clkgen -> phases, smp          bias -> OTA biases, vcmi, vtrim
-*
-* The ladder's integrators invert at DC (V3 = -Vin/2); the prefilter's outputs cross into integ1, so that
-* outp - outn = +(inp - inn)/2 at DC. The trim DAC's code above 32 drives the output negative (1.25 mV a code).
-* cal high: C4 samples vcm (the input pins stay connected) and the swap gates reach the comparator; swap low:
-* comparator inp = outp, swap high: crossed. The comparator strobes during ph1 in periods where cmp_clk is high,
-* and cmp_out holds its decision (1: its inp above its inn) until the next strobe.
-*
-* Ports: inp inn outp outn vcm clk smp en cal swap cmp_clk cmp_out t5 t4 t3 t2 t1 t0 vdd vss
+* korund_ladder: the filter macro with its prefilter, bias, clock generator and offset trim path
 .subckt korund_ladder inp inn outp outn vcm clk smp en cal swap cmp_clk cmp_out t5 t4 t3 t2 t1 t0 vdd vss
 
 xpf inp inn pfp pfn vss prefilter
+* The prefilter's outputs cross into integ1, so that outp - outn = +(inp - inn)/2 at DC although the ladder inverts.
 xi1 pfn pfp v1p v1n v2p v2n sump1 sumn1 sump1 sumn1 cal vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss integ1
 xi2 v1p v1n outp outn v2p v2n s2p s2n s2p s2n vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss integ2
 xi3 v2p v2n outp outn s3p s3n s3p s3n vcm vcmi vbp vbpc vbnc vbn vref
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss integ3
+* trim DAC on integ1's summing nodes, a code above 32 drives the output negative
 xdac t5 t4 t3 t2 t1 t0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sump1 sumn1 vcmi vtrimp vtrimn vdd vss trimdac
 xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb smp vdd vss clkgen
 xbias en vcm vbp vbpc vbnc vbn vref vcmi vtrimp vtrimn vdd vss bias
 
 * --- swap: four transmission gates from the outputs to the comparator, enabled only while cal is high
+* With cal high C4 samples vcm while the input pins stay connected. swap low feeds outp to the comparator's inp,
+* swap high crosses the pair.
 xiswap swap swapb vdd vss korund_inv
 xist cal swapb sstb vdd vss korund_nand2
 xist2 sstb sst vdd vss korund_inv
@@ -37,14 +28,15 @@ xsw_pn outp cmpn ssx ssxb vdd vss tgate
 xsw_np outn cmpp ssx ssxb vdd vss tgate
 
 * --- comparator, strobed on ph1 in periods where cmp_clk is high
-* The strobe ends with the late ph1, after ph1e has fallen: the comparator's reset kick (about 7 mV on V3) then
-* comes after integ2's C9 has taken its sample of V3, so it cannot reach V2. smp falls before ph1e and would not.
+* The strobe ends with the late ph1, after ph1e has fallen, so that the comparator's reset kick (about 7 mV on V3)
+* comes after integ2's C9 has sampled V3, which a strobe ending with smp would not. cmp_out holds each decision
+* until the next strobe.
 xicc ph1 cmp_clk cclkb vdd vss korund_nand2
 xicc2 cclkb cclk vdd vss korund_inv
 xcmp cmpp cmpn cclk cmp_out cmp_outb vdd vss comparator
 
-* --- vcm decoupling: vcm comes in through the ADC reference's 100 ohm; 19.5 pF (15 x 25.35 um squares) keeps the
-* kick of every vcm switch of the filter under 1 mV.
+* --- vcm decoupling, 19.5 pF
+* vcm comes in through the ADC reference's 100 ohm, and this keeps the kick of every vcm switch under 1 mV.
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15 mf=15
 
 * estimate: comparator input wiring
@@ -54,7 +46,7 @@ cw_cmpn cmpn vss 10f
 .ends korund_ladder
 
 .subckt korund_inv a y vdd vss
-* 2/0.15 PMOS over 1/0.15 NMOS: control edges of about 0.1 ns into a few switch gates
+* control edges of about 0.1 ns into a few switch gates
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends korund_inv

@@ -1,6 +1,5 @@
-# integ1 drawn in Magic: OTA1, its CMFB, the switches, the cal gating and the common-centroid capacitor array.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
-# writes build/layout/integ1.gds (and the .mag views) from the project's root.
+# integ1 drawn in Magic, written to build/layout/integ1.gds from the project's root
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -91,7 +90,7 @@ foreach {name a b en} {s4a_rst r4a vcmi ph1e  s4a_sum r4a sump ph2e  s4b_rst r4b
     lappend nsws $name
 }
 
-# bootstrapped input switches: ms and mi in an isolated p-well on b, mg2 in one on x
+# bootstrapped input switches, ms and mi in an isolated p-well on b and mg2 in one on x
 foreach {k vin vout} {a vinn l4a b vinp l4b} {
     lay::mos bs${k}_ms $n 2 0.15 1 [list $vin bs${k}_g $vout bs${k}_b]
     lay::mos bs${k}_mi $n 0.42 1.5 1 [list $vin bs${k}_g bs${k}_b bs${k}_b]
@@ -133,8 +132,9 @@ set c7 {{sump v1n} {sumn v1p}}
 set nets [list $c7 {{r6a l6a} {r6b l6b}} $c7 {{r5a l5a} {r5b l5b}} $c7 {{r4a l4a} {r4b l4b}} \
               {{r4a l4a} {r4b l4b}} $c7 {{r5a l5a} {r5b l5b}} $c7 {{r6a l6a} {r6b l6b}} $c7]
 
-# spines: one metal3 column a net that leaves its channel. Ports, the array's nets and the bottom row's nets climb
-# on the left, in an order that keeps the two halves of a differential pair apart; the rest stay in the rows.
+# spines, one metal3 column for each net that leaves its channel
+# Ports, the array's nets and the bottom row's nets climb on the left, in an order that keeps the two halves of a
+# differential pair apart. The rest stay in the rows.
 set ports {vinp vinn v1p v1n v2p v2n sump sumn gp gn cal vcm vcmi vbp vbpc vbnc vbn vref
            ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss}
 set count [dict create]

@@ -1,9 +1,4 @@
-# Placement and wiring helpers for the drawn KORUND-LADDER blocks (Magic, sky130A).
-#
-# Devices are the kit's generators, placed by coordinates in rows. Every terminal leaves its device on metal1:
-# sources and drains go down into the channel below the row, gates and body ties go up into the channel above.
-# A channel holds one metal2 track a net; a net that leaves its channel climbs to its own vertical metal3 spine.
-# Lengths are in um, and the generators' geometry is in their own units of 5 nm.
+# placement and wiring helpers for the drawn blocks (Magic, sky130A)
 
 namespace eval lay {
     variable dev
@@ -16,6 +11,7 @@ namespace eval lay {
     array set spine {}
 }
 
+# a length in um, snapped to the 5 nm units of the kit's generators
 proc lay::q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc lay::paint {layer x1 y1 x2 y2} {
@@ -58,7 +54,9 @@ proc lay::gencell {name device cx cy bx by params} {
 
 # ---- devices --------------------------------------------------------------------------------------------------
 
-# A MOS device: nets are {drain gate source body}. Stripes 0, 2, 4 ... are the source, 1, 3 ... the drain.
+# A MOS device from the kit's generator, nets {drain gate source body}, placed later in a row. Stripes 0, 2, 4 ...
+# are the source, 1, 3 ... the drain. Every terminal leaves the device on metal1, sources and drains down into the
+# channel below its row, the gate and the body tie up into the channel above.
 proc lay::mos {name model w l nf nets} {
     variable dev
     set p [expr {round($l / 0.005) + 58}]
@@ -76,7 +74,7 @@ proc lay::mos {name model w l nf nets} {
         bottom [expr {($yb - 148) * 0.005}]]
 }
 
-# A MIM capacitor: nets are {top bottom}. Both plates leave the capacitor downwards on metal1.
+# A MIM capacitor, nets {top bottom}. Both plates leave the capacitor downwards on metal1.
 proc lay::cap {name w l nets} {
     variable dev
     set wu [expr {round($w / 0.005)}]
@@ -137,7 +135,7 @@ proc lay::draw {name} {
         set last [expr {$cx + ($c - $p / 2.0) * 0.005}]
         lay::paint metal1 [expr {$first - 0.16}] [expr {$gtop - 0.23}] [expr {$last + 0.16}] $gtop
         lappend term($r,up) [list $gate $cx [expr {$gtop - 0.23}] $name]
-        # body: the guard ring's top left corner
+        # body tie at the guard ring's top left corner
         set rx [expr {$cx - ($c + 114) * 0.005}]
         set ry [expr {$cy + ([dict get $d ring] + 17) * 0.005}]
         lay::mcon $rx $ry
@@ -149,14 +147,14 @@ proc lay::draw {name} {
             [list w [dict get $d w] l [dict get $d l]]
         set plate [expr {$cy - [dict get $d hy]}]
         set yv [expr {$plate - 1.6}]
-        # bottom plate: a metal3 tab, down to metal2 and metal1
+        # bottom plate, a metal3 tab down to metal2 and metal1
         set xb [expr {$cx - [dict get $d hx] + 1.0}]
         lay::paint metal3 [expr {$xb - 0.3}] $yv [expr {$xb + 0.3}] [expr {$plate + 0.05}]
         lay::via2 $xb $yv
         lay::paint metal2 [expr {$xb - 0.7}] [expr {$yv - 0.16}] $xb [expr {$yv + 0.16}]
         lay::via1 [expr {$xb - 0.7}] $yv
         lappend term($r,down) [list $bottom [expr {$xb - 0.7}] $yv $name]
-        # top plate: a metal4 tab past the bottom plate, down through metal3 and metal2
+        # top plate, a metal4 tab past the bottom plate down through metal3 and metal2
         set xt [expr {$cx + ($wu / 2.0 - 186) * 0.005 - 0.5}]
         set square [expr {$cy - ($lu / 2.0 - 40) * 0.005}]
         lay::paint metal4 [expr {$xt - 0.3}] [expr {$yv - 0.24}] [expr {$xt + 0.3}] [expr {$square + 0.3}]
@@ -203,7 +201,9 @@ proc lay::dnwell {row devices tie} {
 
 # ---- channels and spines --------------------------------------------------------------------------------------
 
-# Tracks of the channel between row r-1 (below: its gates and bodies) and row r (above: its sources and drains),
+# A channel holds one metal2 track for each net, and a net that leaves its channel climbs to its own metal3 spine.
+
+# Tracks of the channel between row r-1 below (its gates and bodies) and row r above (its sources and drains),
 # from the bottom: nets of the row below only, shared nets, nets of the row above only.
 proc lay::channel {r upnets downnets ybottom} {
     variable channel
@@ -311,7 +311,7 @@ proc lay::portlabel {net spinex} {
 # ---- common-centroid capacitor array --------------------------------------------------------------------------
 
 # Unit cells of 7 x 7 um on a pitch of 10 x 10.9 um, a ring of dummies around the pattern (rows from the bottom,
-# one letter a slot). Units of kind a connect downwards, units of kind b upwards; each gap between two rows
+# one letter a slot). Units of kind a connect downwards and units of kind b upwards. Each gap between two rows
 # holds two metal3 tracks (bottom plates) and above them two metal4 tracks (top plates), converted to metal2 at
 # the array's left edge. Kinds: a b (the row's two capacitors), s t (trimmed units of a and b), d e (dummies
 # shorted onto the bottom plate of a and b). The ring's dummies are shorted and tied to the net ring.

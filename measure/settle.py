@@ -1,4 +1,4 @@
-"""Settling of a switched-capacitor integrator's step, against a final value held for a long phase (R6)."""
+"""Settling of a switched-capacitor integrator's step, against a final value held for a long phase."""
 
 import math
 
@@ -10,7 +10,7 @@ from . import MeasureError
 def settle_time(t, v, start, end, final, expected, tol=1e-3, step_tol=0.01, before=None):
     """Time from start until v stays within tol x |step| of final, looking only inside [start, end].
 
-    final is the value that the same step reaches when its transfer phase is held long (R6). The step is final minus
+    final is the value that the same step reaches when its transfer phase is held long. The step is final minus
     v at `before` (default: at start); a switch starts to conduct before its gate reaches the half-swing that marks
     start, so the held value before the phase is the right initial one. It must lie within step_tol of expected
     (the capacitor-ratio prediction, with its sign); otherwise, as for a flat trace or a stuck amplifier, there is no
@@ -39,7 +39,7 @@ def settle_time(t, v, start, end, final, expected, tol=1e-3, step_tol=0.01, befo
     last = out[-1]
     if last == tw.size - 1:
         raise MeasureError(f"still {abs(vw[-1] - final):.3g} V from the final value at the window's end (band {band:.3g} V)")
-    # Interpolate the instant of entering the band for good.
+    # instant of entering the band for good
     a, b = abs(vw[last] - final), abs(vw[last + 1] - final)
     frac = 0.0 if a == b else (a - band) / (a - b)
     return float(tw[last] + frac * (tw[last + 1] - tw[last]) - start)

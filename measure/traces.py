@@ -130,8 +130,8 @@ def read_printed(path, names):
 # The ADC model of benches/harness.inc: the isolated bottom plates of the ADC on the outputs (adcbp, adcbn) and of
 # its reference copy (adcrbp, adcrbn), which samples the known signal v(adcrefp) - v(adcrefn).
 ADC_NODES = ["v(adcbp)", "v(adcbn)", "v(adcrbp)", "v(adcrbn)", "v(adcrefp)", "v(adcrefn)"]
-ADC_READ_DELAY = 6e-9      # after the clock falls: the top plates are at vcm (from 1.5 to 3 ns), the reset starts
-                           # at 12 ns or later
+ADC_READ_DELAY = 6e-9      # after the clock falls, once the top plates are at vcm (from 1.5 to 3 ns) and before
+                           # the reset (12 ns or later)
 ADC_GAIN_FROM = 2e-6       # the reference copy's samples before this are not used for its gain
 ADC_GAIN_RANGE = (-1.05, -0.8)
 

@@ -95,7 +95,6 @@ def model_trim(program, v0_norm, v0_cal, lsb, vos0, vos1, noise, seed):
     return int(found[1])
 
 
-
 def carry_steps(charges, carries=(16, 32, 48)):
     """(end-point LSB, {carry: step k - 1 -> k in LSB}, the least of those steps in LSB) of a binary DAC.
 

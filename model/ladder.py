@@ -48,7 +48,7 @@ def response(f, fs, ratios):
         a4, a5, a6 = ratios["c4_c7"], ratios["c5_c7"], ratios["c6_c7"]
         b8, b9 = ratios["c8_c10"], ratios["c9_c10"]
         a11, a12 = ratios["c11_c13"], ratios["c12_c13"]
-        # Unknowns V1, V2, V3; the right-hand side is the input term.
+        # unknowns V1, V2, V3, with the input term on the right
         m = np.array([
             [1 + a5 * ac, a6 * ac, 0],
             [-b8 * za * ac, 1, -b9 * za * ac],
@@ -61,7 +61,7 @@ def response(f, fs, ratios):
 
 MIM_CA = 2e-15      # F/um^2, cap_mim_m3_1 at the typical corner
 MIM_DW = 0.15       # um added to each side (the kit's sw_cap_mim_dw)
-# The capacitor instances of each branch in the integrators' netlists: name prefixes, per side "a".
+# capacitor instances of each branch in the integrators' netlists, side a
 BRANCHES = {
     "c4_c7": ("integ1", ("xc4a",), ("xc7a", "xc7at")), "c5_c7": ("integ1", ("xc5a",), ("xc7a", "xc7at")),
     "c6_c7": ("integ1", ("xc6a",), ("xc7a", "xc7at")), "c8_c10": ("integ2", ("xc8a",), ("xc10a", "xc10at")),

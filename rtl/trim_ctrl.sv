@@ -1,22 +1,13 @@
-// KORUND-LADDER trim controller: production offset trim of the filter by successive approximation on the
-// comparator's sign, once with the comparator's inputs straight and once swapped, so that the comparator's own
-// offset cancels in the mean of the two codes.
-//
-// On start we raise cal (the filter's input capacitors sample vcm) and wait N0 clock periods. With swap = 0 a
-// 6-bit SAR runs, one decision every N periods: the trial code drives the trim DAC, and the comparator is
-// strobed in each of the window's last VOTES periods (the macro strobes inside ph1); the bit is kept when most of
-// those strobes said so, which divides the comparator's noise by about sqrt(2 VOTES / pi). The search repeats
-// with swap = 1 and the decision inverted, and K = (A + B + 1) >> 1 is latched as trim_code and drives the DAC
-// while cal drops and done rises. With fuse_valid the fused code drives the DAC; reset sets code 32.
-//
-// Signs: a code above 32 drives the filter's output negative. cmp_out = 1 says the comparator's inp is above its
-// inn. With swap = 0 that is outp above outn, so the code must rise: keep the trial bit. With swap = 1 the
-// comparator sees the output inverted, so the decision is inverted.
+// Production offset trim of the filter by successive approximation on the comparator's sign, run once with the
+// comparator's inputs straight and once swapped, so that the comparator's own offset cancels in the mean of the
+// two codes. On start we raise cal, so that the input capacitors sample vcm, wait N0 periods and search the six
+// bits with one decision every N periods. The rounded mean (A + B + 1) >> 1 of the two searches is latched as
+// trim_code and drives the DAC while cal drops and done rises, unless a fused code is valid.
 `timescale 1ns / 1ps
 module trim_ctrl #(
     parameter int N0 = 32,   // periods from cal rising to the first decision window's start
     parameter int N  = 32,   // periods per decision (the filter's settling after a code step)
-    parameter int VOTES = 9  // strobes a decision, the window's last periods; odd, at most N - 1
+    parameter int VOTES = 9  // strobes a decision in the window's last periods, odd and at most N - 1
 ) (
     input  logic       clk,
     input  logic       rst_n,        // asynchronous reset, active low
@@ -26,7 +17,7 @@ module trim_ctrl #(
     input  logic [5:0] fuse_code,
     output logic       cal,
     output logic       swap,
-    output logic       cmp_clk,      // strobe enable for the current period
+    output logic       cmp_clk,      // strobe enable for the current period, which the macro strobes in ph1
     output logic [5:0] code,         // to the trim DAC (t5..t0)
     output logic [5:0] trim_code,    // the latched result, for the tester to read and fuse
     output logic       done
@@ -47,6 +38,9 @@ module trim_ctrl #(
     assign window_end = (count == 8'(N - 1));
     assign strobed    = (count >= 8'(N - VOTES));
     assign ones_now   = ones + 8'(strobed && cmp_out);
+    // The majority of VOTES strobes divides the comparator's noise by about sqrt(2 VOTES / pi). A code above 32
+    // drives the output down, so a high output (cmp_out = 1 with straight inputs) keeps the trial bit, and the
+    // swapped inputs invert the decision.
     assign keep       = (ones_now > 8'(VOTES / 2)) ^ swap;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -120,7 +114,7 @@ module trim_ctrl #(
         end
     end
 
-    // The DAC follows the trial code during a search, then the latched result; fused codes take over.
+    // The DAC takes the trial code during a search and the latched result after it, unless a fused code is valid.
     always_comb begin
         if (fuse_valid)            code = fuse_code;
         else if (state == SEARCH)  code = sar;

@@ -1,8 +1,4 @@
-// KORUND-LADDER trim bench wrapper for ngspice's d_cosim (Icarus): trim_ctrl with one input and one output
-// vector, and the tester's part of the procedure: once done rises, the tester reads trim_code and, FUSE_DELAY
-// clock periods later, applies it as the fused code (fuse_valid high), as a part fused at its trim would be.
-//   din  = {clk, rst_n, start, cmp_out}
-//   dout = {cal, swap, cmp_clk, code[5:0], done, trim_code[5:0]}
+// trim_ctrl for ngspice's d_cosim in Icarus, with the tester's fuse step
 `timescale 1ns / 1ps
 module trim_cosim #(
     parameter int FUSE_DELAY = 10
@@ -15,6 +11,7 @@ module trim_cosim #(
     logic [5:0] code, trim_code, fuse_code;
     logic [7:0] wait_count;
 
+    // one input and one output vector for d_cosim
     assign {clk, rst_n, start, cmp_out} = din;
     assign dout = {cal, swap, cmp_clk, code, done, trim_code};
 
@@ -23,6 +20,7 @@ module trim_cosim #(
         .cal, .swap, .cmp_clk, .code, .trim_code, .done
     );
 
+    // the tester fuses trim_code FUSE_DELAY periods after done rises, as a part fused at its trim would be
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fuse_valid <= 1'b0;

@@ -1,11 +1,11 @@
-// KORUND-LADDER trim on the model: trim_ctrl against a real-number model of the macro's DC path and comparator.
+// trim_ctrl against a real-number model of the macro's DC path and its comparator
 `timescale 1ns / 1ps
 module trim_model_tb;
-    // out_mv(code, cal) = (cal ? v0_cal : v0_norm) - lsb * (code - 32): a code up moves the output down.
-    // The comparator sees out_mv straight (swap = 0) or inverted (swap = 1) through its swap gates and decides
-    // high when that input plus a fresh noise sample is above the state's own threshold (vos0, vos1: the
-    // comparator's offset with the gates of that state, referred to its own inputs). The model has no settling:
-    // the controller's N periods a decision stand for the filter's settling, which the transistor runs cover.
+    // out_mv(code, cal) = (cal ? v0_cal : v0_norm) - lsb * (code - 32), so a code up moves the output down.
+    // The comparator sees out_mv straight (swap = 0) or inverted (swap = 1) and decides high when that input plus
+    // a fresh noise sample is above the threshold of its state (vos0 or vos1, the comparator's offset with the
+    // gates of that state, referred to its own inputs). The model has no settling, as the controller's N periods
+    // a decision stand for the filter's settling, which the transistor runs cover.
     real v0_norm, v0_cal, lsb, vos0, vos1, noise, out_mv, cin_mv, draw;
     int seed;
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp_out = 1'b0;

@@ -1,8 +1,9 @@
-"""Table of each run's wall time from a signoff output folder (doc/bench-times.md is written from it).
+"""Table of each run's wall time from a signoff output folder, for doc/bench-times.md.
 
-    python3 tools/bench_times.py build/signoff/korund [--cores N]
-A run's time is from its deck's creation (run.sp, or header.spice for a command bench) to the last file it wrote.
-Runs that share the machine slow each other, so the times are upper bounds of each run's CPU time.
+    python3 tools/bench_times.py build/signoff/korund
+
+A run's time is from its deck's creation to the last file it wrote. Runs that share the machine slow each other,
+so the times are upper bounds of each run's CPU time.
 """
 
 import argparse

@@ -1,11 +1,9 @@
-"""The transistor gain beside the ideal response of the realised capacitors, with the prefilter at each corner.
+"""The transistor gain beside the ideal response of the realised capacitors, with each corner's prefilter.
 
     python3 tools/l11_table.py RUN_SPEC_FOLDER PREFILTER_SPEC_FOLDER
-RUN_SPEC_FOLDER holds the response runs (response/CORNER/post.log, three small tones) of a signoff run;
-PREFILTER_SPEC_FOLDER the prefilter bench's runs (prefilter/CORNER/run.log). The ideal gain is model/ladder.py's
-difference equations with the capacitor ratios of cells/, behind the prefilter of that corner (its R a side with
-the bench's 100 ohm source, and its C), and with the sampling capacitor's load on it: a factor 1 / (1 + (R + 100)
-C4 fs) with C4 at that corner's MIM value. Prints a Markdown table; a missing figure stops it.
+
+The first folder holds a signoff run's response runs (response/CORNER/post.log), the second the prefilter bench's
+runs (prefilter/CORNER/run.log). A missing figure stops the table.
 """
 
 import os
@@ -53,6 +51,8 @@ def main(argv):
         path = os.path.join(pre, "prefilter", corner, "run.log")
         p = figures(path)
         r, c = need(p, "r_ohm", path), 1e-12 * need(p, "c_pf", path)
+        # the ideal gain behind this corner's prefilter (its R with the bench's 100 ohm source, and its C), loaded
+        # by the sampling capacitor, with C4 scaled to the corner's MIM value
         load = 1.0 / (1.0 + (r + 100.0) * C4_NOMINAL * (c / C_NOMINAL) * FS)
         ideal = ideal_gains_db(FS, ratios, r, c) + db(load)
         response_path = os.path.join(run, "response", corner, "post.log")

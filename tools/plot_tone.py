@@ -1,5 +1,4 @@
-"""Plot of the tone bench: the macro's output as the ADC holds it, from start-up, with the record that gives the gain
-and THD (as benches/post_adc.py computes them).
+"""Plot of the tone bench's ADC samples from start-up, with the record that gives the gain and THD.
 
     python3 tools/plot_tone.py RUN/adc.dat OUT.png
 """

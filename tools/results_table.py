@@ -1,8 +1,9 @@
-"""The README's table of results, from a signoff run's spec/values.csv.
+"""The README's table of results from a signoff run's spec/values.csv.
 
     python3 tools/results_table.py build/signoff/korund/spec/values.csv
-Prints one row per specification row: its limit, the value at each corner (the worst sample where a row has
-samples), and where the figure comes from (schematic, schematic with integ1 extracted, or model). The README's table is pasted from this output.
+
+One row for each specification row, with its limit, the value at each corner (the range where a row has samples)
+and the figure's source.
 """
 
 import csv
@@ -10,8 +11,9 @@ import sys
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MODEL_FIGURES = {"offset_trimmed"}   # computed on the model from transistor figures (benches/trim_run.py)
-# benches whose circuit holds no integ1: every other bench simulates integ1 as extracted from its layout
+# figures whose source is not their bench's
 FIGURE_SOURCES = {"trim.vos_mv": "schematic", "trim.noise_mv": "estimate from .noise, schematic"}
+# benches whose circuit holds no integ1, while every other bench simulates integ1 as extracted from its layout
 BLOCK_BENCHES = {"switches", "clk_phases", "comparator", "trimdac", "dac_switches", "ota_ac", "prefilter"}
 
 
@@ -33,7 +35,7 @@ def main(argv):
     values = {}
     with open(argv[1]) as stream:
         for row in csv.DictReader(stream):
-            corner = row["where"].split()[0]
+            corner = row["where"].split()[0].rstrip(",")
             values.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
     print("| row | limit | " + " | ".join(CORNERS) + " | source |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
