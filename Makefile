@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: rtl layout
 
 # The trim controller with the tester's fuse step, compiled for ngspice's d_cosim (Icarus).
-rtl: build/rtl/trim_cosim.vvp build/rtl/trim_model_tb.vvp
+rtl: build/rtl/trim_cosim.vvp build/rtl/trim_model_tb.vvp build/rtl/trim_rtl_tb.vvp build/rtl/reset_tb.vvp
 build/rtl/trim_cosim.vvp: rtl/trim_ctrl.sv tb/trim_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/trim_cosim.sv rtl/trim_ctrl.sv
@@ -21,6 +21,11 @@ build/rtl/trim_cosim.vvp: rtl/trim_ctrl.sv tb/trim_cosim.sv
 build/rtl/trim_model_tb.vvp: rtl/trim_ctrl.sv tb/trim_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/trim_model_tb.sv rtl/trim_ctrl.sv
+
+# The controller's own benches on the real-number model (trim_rtl, reset)
+build/rtl/%_tb.vvp: tb/%_tb.sv rtl/trim_ctrl.sv model/korund_ladder_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # integ1 drawn by its Magic script; the GDS stays in build/ (signoff/integ1.toml, and integ1 in signoff/korund.toml)
 layout: build/layout/integ1.gds

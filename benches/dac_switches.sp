@@ -62,13 +62,13 @@ XP2_675 e2_675 vss l675 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.
 Va2_9 q9 e2_9 0
 XN2_9 e2_9 vdd l9 vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2_9 e2_9 vss l9 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* m reset to vcmi, n 3/0.15 (716 fF)
+* m reset to vcmi, n 3/0.15 (742 fF)
 Va7 q5 d7 0
 XN7 d7 vdd l5 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* x reset to vcmi, n 0.6/0.15 (110 fF)
+* x reset to vcmi, n 0.6/0.15 (136 fF, the whole of Ca while m is held)
 Va8 q5 d8 0
 XN8 d8 vdd l5 vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* x to the summing node, n 1/0.15 (99 fF)
+* x to the summing node, n 1/0.15 (117 fF)
 Va9 q5 d9 0
 XN9 d9 vdd l5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -115,9 +115,9 @@ let rp[2] = ron_pair3_kohm*0.074
 let rp[3] = ron_pair2_kohm*0.037
 let rc_pair_ns = vecmax(rp)
 let rt = vector(3)
-let rt[0] = ron_m_kohm*0.716
-let rt[1] = ron_x_kohm*0.110
-let rt[2] = ron_s_kohm*0.099
+let rt[0] = ron_m_kohm*0.742
+let rt[1] = ron_x_kohm*0.136
+let rt[2] = ron_s_kohm*0.117
 let rc_top_ns = vecmax(rt)
 let rall = vector(3)
 let rall[0] = rc_line_ns

@@ -11,6 +11,7 @@ with _out_). The record is the last whole number of tone periods: coherent, no w
     python3 benches/post_adc.py clk20     -> gain_200k_db, atten_4m_db, gain_1m_db      (20 MHz clock)
 """
 
+import math
 import os
 import sys
 
@@ -21,16 +22,23 @@ import numpy as np                                     # noqa: E402
 from measure import MeasureError                       # noqa: E402
 from measure.spectrum import gain_db, thd_db          # noqa: E402
 from measure.traces import (ADC_GAIN_FROM, ADC_NODES, ADC_READ_DELAY, adc_gain, adc_record,   # noqa: E402
-                            crossings, read_wrdata, sample_at)
+                            adc_samples, crossings, read_wrdata, sample_at)
 
 OUT_BEFORE = 1e-9     # the outputs are read this long before smp falls
+
+# At a 20 MHz clock the ADC model's bottom-plate reset starts about 5.9 ns after smp falls (tt and ss_hot), so its
+# plates are read at 4.5 ns, when the top plates are at vcm (from 2.75 ns at tt, 4 ns at ss_hot). check_still
+# refuses a run whose plates move within 0.5 ns of that instant.
+CLK20_READ_DELAY = 4.5e-9
+STILL_SPAN = 0.5e-9
+STILL_TOLERANCE = 2e-3
 
 MODES = {
     # mode: (clock Hz, samples in the record, [(name, tone Hz, input peak differential V)], thd tone or None)
     "tone": (10e6, 100, [("gain_100k_db", 100e3, 0.5)], 100e3),
     "tone_clk": (10e6, 100, [("gain_100k_db", 100e3, 0.5)], 100e3),
     "response": (10e6, 100, [("gain_100k_small_db", 100e3, 0.1), ("gain_500k_db", 500e3, 0.1), ("gain_2m_db", 2e6, 0.1)], None),
-    "clk20": (20e6, 200, [("gain_200k_db", 200e3, 0.1), ("gain_1m_db", 1e6, 0.1), ("gain_4m_db", 4e6, 0.1)], None),
+    "clk20": (20e6, 100, [("gain_200k_db", 200e3, 0.1), ("gain_1m_db", 1e6, 0.1), ("gain_4m_db", 4e6, 0.1)], None),
 }
 ATTENUATION = {"response": ("atten_2m_db", "gain_100k_small_db", "gain_2m_db"),
                "clk20": ("atten_4m_db", "gain_200k_db", "gain_4m_db")}
@@ -52,7 +60,15 @@ def figures(mode, path, until=None):
     if until is not None:
         keep = data["scale"] <= until
         data = {name: values[keep] for name, values in data.items()}
-    _, x = adc_record(data, count, clock)
+    if mode == "clk20":
+        instants, x = adc_samples(data, clock, delay=CLK20_READ_DELAY)
+        if x.size < count:
+            raise MeasureError(f"the run holds {x.size} ADC samples, {count} wanted")
+        instants, x = instants[-count:], x[-count:]
+        check_rate(instants, fs)
+        check_still(data, instants, CLK20_READ_DELAY)
+    else:
+        _, x = adc_record(data, count, clock)
     found = spectrum_figures(x, fs, tones, thd_tone)
     found["offset_mv"] = 1e3 * float(x.mean())
 
@@ -69,22 +85,59 @@ def figures(mode, path, until=None):
         name, low, high = ATTENUATION[mode]
         found[name] = found[low] - found[high]
         found[name.replace("atten_", "atten_out_")] = found[low.replace("gain_", "gain_out_")] - found[high.replace("gain_", "gain_out_")]
-    found.update(adc_alone(data, fs, count))
+    # The ADC model's THD needs whole periods of its 100 kHz reference; 100 samples at 20 MHz hold half of one.
+    if mode == "clk20":
+        found.update(adc_alone(data, fs, count, thd=False, delay=CLK20_READ_DELAY))
+    else:
+        found.update(adc_alone(data, fs, count))
     if mode.startswith("tone"):
         found["power_mw"] = power_mw(data, t, fs, count)
     return found
 
 
-def adc_alone(data, fs, count):
-    """The ADC model's own gain and THD, from its reference copy (100 kHz, 0.25 V peak differential, 10 ohm)."""
+def check_rate(instants, fs):
+    """Raises unless every spacing of the record's sampling instants is within 1 % of 1 / fs: a run at another clock
+    has no figures of this mode."""
+    spacing = np.diff(np.asarray(instants, float))
+    if spacing.size == 0:
+        raise MeasureError("a record of one sample has no clock rate")
+    if np.any(np.abs(spacing * fs - 1.0) > 0.01):
+        raise MeasureError(f"the ADC's clock is not {fs / 1e6:g} MHz: its periods run from {1e9 * spacing.min():.4g} to "
+                           f"{1e9 * spacing.max():.4g} ns")
+
+
+def check_still(data, instants, delay, span=STILL_SPAN, tolerance=STILL_TOLERANCE):
+    """Raises unless the ADC model's plates, its own and its reference copy's, hold still from delay - span to
+    delay + span after each of the record's instants: the rms of their change within tolerance of their rms. A read
+    on the top plates' drive to vcm or on the reset is no sample."""
+    t = data["scale"]
+    instants = np.asarray(instants, float)
+    if instants.size == 0 or not span > 0:
+        raise MeasureError("no instant to check the ADC's plates at")
+    for plus, minus in (("v(adcbp)", "v(adcbn)"), ("v(adcrbp)", "v(adcrbn)")):
+        plates = data[plus] - data[minus]
+        early = sample_at(t, plates, instants + delay - span)
+        late = sample_at(t, plates, instants + delay + span)
+        size = np.sqrt(np.mean(late ** 2))
+        change = np.sqrt(np.mean((late - early) ** 2))
+        if not size > 0 or not change <= tolerance * size:
+            raise MeasureError(f"{plus[2:-2]}/{minus[2:-2]} move by {change / size if size > 0 else math.inf:.3g} of "
+                               f"their rms within {1e9 * span:g} ns of the read {1e9 * delay:g} ns after the clock falls")
+
+
+def adc_alone(data, fs, count, thd=True, delay=ADC_READ_DELAY):
+    """The ADC model's own gain and THD (left out with thd=False), from its reference copy (100 kHz, 0.25 V peak
+    differential, 10 ohm) read `delay` after each fall of smp."""
     t, smp = data["scale"], data["v(smp)"]
     falls = crossings(t, smp, 0.5 * (smp.max() + smp.min()), rising=False)
-    falls = falls[(falls + ADC_READ_DELAY <= t[-1]) & (falls >= ADC_GAIN_FROM)]
-    reference = sample_at(t, data["v(adcrbp)"] - data["v(adcrbn)"], falls + ADC_READ_DELAY)
+    falls = falls[(falls + delay <= t[-1]) & (falls >= ADC_GAIN_FROM)]
+    reference = sample_at(t, data["v(adcrbp)"] - data["v(adcrbn)"], falls + delay)
     known = sample_at(t, data["v(adcrefp)"] - data["v(adcrefn)"], falls)
     gain = adc_gain(reference, known)
     if reference.size < count:
         raise MeasureError(f"only {reference.size} reference samples, {count} wanted")
+    if not thd:
+        return {"adc_gain": gain}
     return {"adc_gain": gain, "adc_thd_db": thd_db(reference[-count:], fs, 100e3)}
 
 

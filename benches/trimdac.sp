@@ -1,5 +1,7 @@
 * trimdac bench: the trim DAC's charge per code into held summing nodes, its LSB and its major-carry steps
-* ngspice's default charge tolerance (1e-14 C) is 8 LSB, and 1e-17 C holds the charge to about 0.01 LSB.
+* ngspice's default charge tolerance (1e-14 C) is 8 LSB. With 1e-17 C the carry steps read within 1 % of a finer
+* run (chgtol 1e-18, reltol 1e-4, 0.1 ns steps) at tt, but the 47 to 48 step reads 11 % high at ff_cold; dac_dnl's
+* bound of 0.5 LSB holds that, and the finer options cost 3.5 times the time of its 20 seeds.
 .options chgtol=1e-17 abstol=1e-14
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -2,7 +2,8 @@ KORUND-LADDER review table
 ==========================
 
 Each finding of the design reviews has a row here: the plan's review (R1 to R10), a second review of the plan (S1
-to S3) and the review of the first landing (L1 to L11). A row gives the failing case, its severity, the fix or the
+to S3), the review of the first landing (L1 to L11) and the review of the trim DAC's larger attenuating capacitor
+(D1 to D6), a change of capacitor size reviewed before it landed. A row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row
 says otherwise; "CI run" is the clean-clone run of ``.ci/run`` named in the README, and a bench named alone is
 ``signoff sim signoff/korund.toml BENCH`` at the corner given. Severity: high (a binding row fails or cannot fail),
@@ -67,9 +68,12 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
    * - R8
      - The noise budget left out terms that decide the stretch SNDR.
      - medium
-     - A noise-budget script over 0 to 500 kHz with every term, against .noise of one integrator.
-     - Comes with the real-number model.
-     - Not built yet (pending: noise_budget).
+     - A noise-budget script over 0 to 500 kHz with every term (model/noise_budget.py, product code with tests),
+       its OTA terms scaled by .noise of integ1 frozen in its transfer phase; its per-period terms set the
+       real-number model's seeded noise. The capacitors stay as they are: 66 dB would cost about 7.2 mW.
+     - ``model`` (sndr_model, the model's own SNDR on a long 100 kHz record; noise_check_ratio); tests of the
+       budget.
+     - RESULT_R8
    * - R9
      - CI time had no budget; the estimate was about 300 core-minutes.
      - medium
@@ -176,3 +180,52 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - ``tone`` and ``response`` at every corner against model/ladder.py with the prefilter at that corner
        (doc/hand-runs.md).
      - RESULT_L11
+   * - D1
+     - The 1.5 mV step limit is met only on an extraction that adds about 60 fF across each 10-unit MIM branch of
+       integ1; a hand extraction of one unit finds 4.1 of its 4.6 fF plate-to-plate term to be metal4 over metal3,
+       which the MIM plate shields on silicon. With it removed, the step with Ca at 134.5 fF reads an estimated
+       1.47 to 1.51 mV at ss_hot.
+     - high
+     - Ca at 132.9 fF (W = L = 8.00 um) in place of the 134.5 fF first proposed: an estimated 1.46 to 1.50 mV at
+       ss_hot without the term, about 1.44 mV with it, and 40.8 mV at ff_cold as ``dacstep`` reads it. The
+       extraction is signoff's and is not changed; the bias is written down in the design notes (notes 51, 53).
+     - ``dacstep`` (dac_step_lo, dac_step_hi, dac_range_lo, dac_range_hi) at every corner in the CI run.
+     - RESULT_D1
+   * - D2
+     - ``dacstep`` reads its range windows 2.2 us after an 80 mV step while the filter still rings: 30.3 steps for
+       31 at the code-63 end, and the code-32 window carries the 31-to-32 overshoot (step_lo 2 % high).
+     - medium
+     - Open: windows 4.5 us after each step add about 5 us to CI's longest run; the capacitor is sized so that the
+       rows pass as the bench reads them, and the settled figures lie above them.
+     - The LDI equations driven with the bench's code sequence reproduce the CI figures within 0.07 mV (review run).
+     - Open, next round of the bench.
+   * - D3
+     - The trimdac bench's charge tolerance (1e-17 C) reads the 47-to-48 step 11 % high at ff_cold, and its comment
+       claimed 0.01 LSB.
+     - medium
+     - The comment now gives the accuracy that a finer run shows; the finer options (3.5 times the time of 20
+       seeds) wait for CI's time.
+     - ``trimdac`` at tt and ff_cold beside a run with chgtol 1e-18, reltol 1e-4 and 0.1 ns steps (review runs).
+     - dac_dnl keeps its 0.5 LSB bound with the error inside it (CI run).
+   * - D4
+     - The drift budget took quantisation from the largest step at any corner and had no term for the DAC's gain
+       change at a held code: +20.8 mV trimmed to code 46 ends at 2.08 mV at ff_cold with the noise share.
+     - low
+     - Quantisation from the trim at 27 C (1.42 mV), a DAC gain-drift share, and the budget's range of filter
+       offsets (6 mV) stated in the design notes; trim_rtl's limit follows.
+     - ``trim_rtl`` (its limit is quantisation plus comparator noise); a case file at the largest LSB.
+     - RESULT_D4
+   * - D5
+     - Capacitances in trimdac's comments and in the dac_switches deck no longer matched the netlist (716, 110 and
+       99 fF for 742, 136 and 117 fF).
+     - low
+     - Corrected in both.
+     - ``dac_switches`` at ss_cold (review run: largest R C 0.62 ns, under 1 ns).
+     - Done.
+   * - D6
+     - Design note 51 misread note 38 (40.7 mV was the code-63 end, not 42.5 mV).
+     - low
+     - Corrected.
+     - None beyond D2.
+     - Done.
+

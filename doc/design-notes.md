@@ -88,7 +88,8 @@ set-latches for the enable):
 25. **False comparator offset from the simulator.** Symptom: the input ramp gave -22.6 mV on the nominal comparator
     (`comparator` at tt). Cause: a 1 ns maximum time step let the latch flip on a numerical glitch. Fix: 0.2 ns.
 26. **DAC charge moved with the time step.** Symptom: up to 0.4 fC of change and a DNL of 0.14 LSB (`trimdac`). Cause:
-    ngspice's default charge tolerance, 1e-14 C, is about 8 LSB. Fix: `chgtol=1e-18 reltol=1e-4` in that bench.
+    ngspice's default charge tolerance, 1e-14 C, is about 8 LSB. Fix: `chgtol=1e-18 reltol=1e-4` in that bench, later
+    eased to `chgtol=1e-17` for CI's time; the bench's first lines give what that costs in accuracy.
 27. **DAC switch resistance.** Symptom: Ron x C of 1.4 to 1.8 ns at ss_cold (`dac_switches`). Cause: lvt NMOS at L =
     0.15 conducts less than at 0.35, and the low bits had minimum gates. Fix: lvt NMOS at L = 0.35, widths scaled with
     the bit.
@@ -225,11 +226,15 @@ The trimmed offset must stay within +/-2 mV at every corner with the code found 
 
 | Part | Share | Source |
 |---|---|---|
-| Quantisation | 1.4 mV | the rounded mean of two 6-bit searches leaves at most one LSB (1.34 to 1.41 mV over the corners, `dacstep`, `trimdac`) |
+| Quantisation | 1.42 mV | the rounded mean of two 6-bit searches leaves at most one LSB of the trim at 27 C, at most 1.42 mV settled over the process corners (the slow MIM corner) with the attenuating capacitor of note 51 |
+| DAC gain drift | 0.03 mV per code from 32 | the LSB moves -2.2 % to +1.7 % from tt over the corners (`dacstep`), so a code of 32 + k moves the output by up to 0.03 k mV at a held code: 0.13 mV at 4 codes (a 6 mV filter offset) |
 | Comparator noise | 0.27 mV | three times 0.09 mV, the noise of one decision (majority of nine strobes of 0.218 mV rms each, `trim`, estimate from .noise) |
-| Drift | 0.33 mV | what is left for the offset's change with supply and temperature at a held code |
+| Drift | 0.18 mV | what is left for the offset's change with supply and temperature at a held code |
 
-The comparator's own offset cancels in the mean of the straight and swapped searches and takes no share. The drift
+The shares hold for filter offsets up to 6 mV before trim (the 20 seeds reach 4.5 mV). A larger offset ends on a
+code far from 32, and the DAC's gain drift then grows past its share: a +20.8 mV offset trimmed to code 46 moves
+by 0.42 mV at ff_cold at its held code, so such a part can leave 2 mV at the corners. The comparator's own offset
+cancels in the mean of the straight and swapped searches and takes no share. The drift
 bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit at ff_cold, schematic.
 
 ## Crossings
@@ -249,3 +254,100 @@ bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit 
     %; 110 fF more on V2 instead: 12.1 % (V2's speed is not the lever); both: 8.8 %; a 7 x 7 um kit MIM on each side
     of V3: 9.6 %. Fix: an 8.5 x 8.5 um MIM on each side of V3 (cells/integ3.spice): 8.2 % at ss_cold_rclow, 2.6 % at
     ff_hot_low, 0.0003 % at ff_cold_rchigh; integ23_pm 73.3, 71.8 and 79.5 deg.
+
+## Trim DAC, third round (cells/trimdac.spice)
+
+51. **The DAC's upper range end missed 40 mV once integ1 was extracted.** Symptom: dac_range_hi read 39.17, 39.85,
+    39.16 and 38.36 mV (tt, ss_hot, ss_cold, ff_cold) in the clean-clone CI run of 2026-12-24 (23:14), where the
+    schematic integ1 had given 40.7 mV at ff_cold (note 38); every output step fell by 5 to 6 %. Cause: two things
+    at once. The code-63 end has only 31 steps, and the DAC's charge lands on integ1's branch capacitors, which the
+    extraction makes 6 % larger by a capacitance across each MIM's plates (about 60 fF on each 10-unit branch). And
+    `dacstep` reads its range windows 2.2 us after an 80 mV step, while the filter still rings, so it reads 30.3
+    steps for 31: settled, the old DAC reached 40.1, 40.8, 40.3 and 39.2 mV, and only ff_cold truly missed (the
+    design review's row D1, from the filter's difference equations driven with the bench's code sequence). Fix: Ca
+    from 123.2 to 132.9 fF (W = L = 8.00 um, a = 0.179 instead of 0.168), 6.4 % more step: about 40.8 mV at ff_cold
+    as the bench reads it, and a largest step of about 1.44 mV at ss_hot, under dac_step's 1.5 mV. The review asked
+    first for the bench's windows to wait 4.5 us after each step; that adds about 5 us to the longest run of CI, so
+    it is left for the next round (D2). The CI run named in the README gives the figures of the fix.
+
+## The real-number model (model/korund_ladder_model.sv, benches/model_run.py)
+
+The model is one charge equation per integrator and phase, with the capacitor ratios, each OTA's gain and its
+compression, its settling time constant in the real transfer window, the prefilter's pole with C4's loading, the
+output offset, and seeded noise whose size comes from the noise budget scaled to `.noise` of integ1. The bench
+fits every parameter at the corner from a staircase run of the whole macro (the integrators see their real
+neighbours, clocks and loads), so a capacitor slip in any integrator moves the model.
+
+52. **The model's gain at 100 kHz read -6.29 dB against the transistors' -6.23 dB** (`model` at tt, the first run).
+    Cause: C4's loading of the prefilter was scaled by the prefilter's fitted C over half its drawn C, where both
+    MIM halves of the prefilter lie across its outputs, so the model's C4 was 2.05 pF in place of 1.03 pF. Fix: the
+    drawn C is the sum of the halves. The model then reads -6.19 dB at 100 kHz, and 0.036 dB above the transistors at
+    500 kHz (the same run's records, model rerun).
+
+53. **The transistor gain at 100 kHz lies 0.11 to 0.12 dB under the ideal of the realised capacitors** at every
+    corner (doc/hand-runs.md, with integ1 extracted; 500 kHz and 2 MHz lie within 0.09 dB). Cause: the extracted
+    integ1's branches are not the drawn ratios. The extraction adds a capacitance across each MIM's plates, about
+    60 fF on each 10-unit branch and 175 fF on C7, so the ratios move by a few tenths of a percent; the model
+    bench's fit at tt reads C4/C7 0.65 % and C5/C7 0.39 % low and C9/C10 0.83 % high, which together take the DC
+    gain down by 0.066 dB, and the three OTAs' finite gain (70.2 dB) takes about 0.03 dB more. A hand extraction of
+    one MIM unit (design review, row D1) suggests that most of that plate-to-plate term is metal4 over metal3 that
+    the MIM's own plate shields on silicon and that the kit's device model already holds, so part of the gap may be
+    the extraction's rather than the circuit's; we have not run a corrected netlist. No fix: the gap leaves
+    gain_100k 0.09 dB inside its limit at tt.
+
+## Noise budget (model/noise_budget.py)
+
+Every term is white once sampled, so each is a variance per clock period that the filter's difference equations
+carry to the output, summed over 0 to 500 kHz: kT/C of every branch in both phases and on both sides, each OTA's
+noise in its transfer phase as it is left on the integrating capacitor, each OTA's noise in its hold phase as the
+next branches (and the ADC on V3) sample it, and the prefilter's resistors folded by C4's sampling. The OTA terms
+carry an excess-noise factor that we do not know well, so the budget scales them by `.noise` of integ1 frozen in
+its transfer phase: at tt that run gives 158 uV rms on V1 where the budget computes 134 uV, and the OTA terms grow
+1.43 times. All of it is an estimate.
+
+At tt the output carries about 113 uV rms in 0 to 500 kHz: kT/C 68 uV, the OTAs in transfer 70 uV, OTA3 in hold
+36 uV and the prefilter 2 uV. Against 177 mV rms of full scale that is an SNR of 63.9 dB, and the model's own
+SNDR (a long 100 kHz record with the seeded noise) reads 64.0 dB. The stretch SNDR of 66 dB is out of reach as
+built. Every term falls as 1/k when every capacitor grows k times with gm grown to keep the settling; with the
+transistors' worst THD (-77.4 dB at ss_hot) 66 dB needs k = 1.75, about 1.75 times the capacitor area and the OTAs'
+current, and a prefilter of 1.75 times lower R. The supply power would be about 7.2 mW against the 6 mW limit, so we
+keep the capacitors as they are and print the stretch row as unmet.
+
+## The trim controller's benches and flow (tb/, flow/)
+
+`trim_rtl` runs the controller against the model with filter offsets swept over +/-40 mV in 0.1 LSB steps (codes 0
+and 63 are reached), comparator offsets of +/-10 mV, noise of 0.218 mV a strobe on two seeds, and the fused path at
+both ends and mid-scale. A case fails when its trimmed offset exceeds the quantisation and comparator-noise shares of
+the drift budget. `reset` holds reset from power-up with the clock stopped and then running, and counts every
+unknown output bit. `flow` takes rtl/trim_ctrl.sv through the stock OpenROAD flow on sky130hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, both outside the macro's own range, a 5 % derate and
+the 50 ns period of the 20 MHz stretch clock: no routing violation, 8.03 ns of setup slack and 0.228 ns of hold
+slack (`flow`, hand run; the CI run named in the README repeats it).
+
+## CI time
+
+The specification's budget for CI is 200 core-minutes in all, 30 minutes on 8 cores. It is not met. The clean-clone
+run of 2026-12-24 (23:14, before the model, the logic benches, the flow and the 20 MHz bench) took 701 CPU-minutes
+and 108.5 minutes on 8 cores (`time .ci/run`), and the run named in the README, with all of them, takes more
+(doc/bench-times.md).
+
+Where it goes. Every bench that holds integ1 simulates its extracted netlist, 766 more capacitors than the schematic,
+and that alone more than doubles a run: `integ` at tt took 160 CPU-seconds with the schematic integ1 and 379 with the
+extracted one (`signoff sim signoff/korund.toml integ --corner tt`, with and without `--schematic`). The whole-macro
+runs at ff_cold take twice as long again as at the other corners (36 minutes for `tone`), and they end the run.
+The twenty trim samples, the six drift samples and the four `dacstep` runs add about 300 core-minutes.
+
+Attempts, each measured:
+1. Fewer devices where the macro's time goes: the clock generator from 208 to 89 MOS devices and the trim DAC from
+   202 to 72 (a whole-macro run 31 % shorter, `tone` at tt).
+2. Shorter records: the trim's search on the model with the offsets and LSB from a short transistor run (35 to 4.5
+   CPU-minutes a sample, note 49), 0.5 us windows placed from the settling trace, and a 5 ns print step there.
+3. Runs of printed rows cut: the comparator's noise a strobe (a printed row) is judged at tt only, which drops three
+   whole trim runs (25 minutes of wall time in the run above).
+
+What would meet it. About 700 core-minutes have to come down to 200, so no trimming of records will do; the count of
+whole-macro runs with the extracted integ1 must fall from about fifty to about fifteen. The levers left are the DAC's
+steps and range ends read inside the trim and drift runs instead of `dacstep` (about 65 core-minutes), the drift
+samples at one corner with the other two taken from their sensitivity, and the 100 kHz and 500 kHz tones in one
+record. Each changes what a locked row reads and needs its own check that the figure moves
+by less than a tenth of its margin, so the row stays open with its best figure in signoff/pending.
