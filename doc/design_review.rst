@@ -26,45 +26,45 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        reset code 32; the LSB later raised for the range (L6).
      - ``dacstep`` (rows dac_step_lo, dac_step_hi) at every corner; ``trimdac`` (dac_dnl, 20 seeds); ``trim``
        (offset_trimmed, 20 seeds); ``drift`` (offset_drift).
-     - RESULT_R1
+     - CI run: dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met); dac_dnl 0.9654 to 1.01 (met); offset_trimmed -0.4734 to 1.191 mV (met); offset_drift -0.2973 to 0.975 mV (met).
    * - R2
      - Phase margin planned in the transfer phase, where the hold phase is the worse loop.
      - high
      - The least margin of both phases with real loads; every other loop printed beside it.
      - ``loop`` (ota_pm); ``stability`` (integ2, integ3, CM loops, bias loops, charge-step overshoot).
-     - RESULT_R2
+     - CI run: ota_pm 73.44 to 75.63 deg (met); integ23_pm 74.51 to 79.41 deg (met); charge_step_os 0.0001352 to 0.0005654 % (met); cm_kick 0.3767 to 3.403 % (met); cm_recovery 2.587 to 2.732 periods (met); bias_loops 2.626 to 7.087 % (met).
    * - R3
      - The AC loop bench had no DC operating point.
      - medium
      - Bench-only bleeds; the frozen operating point compared with the clocked one within 10 mV.
      - ``loop`` (loop_op); ``stability`` (its own op_err_mv); tests of post_loop.
-     - RESULT_R3
+     - CI run: loop_op 3.766 to 4.119 mV (met); stability_op 3.844 to 4.125 mV (met).
    * - R4
      - Transmission gates at 0.9 V do not conduct at ss_cold; the input pair's headroom.
      - high
      - lvt gates and a bootstrapped input switch on the signal side; NMOS switches at vcmi = 0.5 V on the
        virtual-ground side; pfet_01v8_lvt input pair.
      - ``switches`` (switch_ron) at every corner; the crossings.
-     - RESULT_R4
+     - CI run: switch_ron 0.317 to 0.865 kohm (met); bootsw_stress 1.82 to 1.935 V (met).
    * - R5
      - The transfer window can be shorter than 45 ns.
      - high
      - Gap and skew trimmed in clkgen; 50 +/- 2 % duty stated.
      - ``clk_phases`` (clk_gap, clk_window at 48 and 52 % duty); ``integ`` (integ_window).
-     - RESULT_R5
+     - CI run: clk_gap 1.513 to 2.457 ns (met); clk_window 45.01 to 45.98 ns (met); integ_window 46.97 to 48.15 ns (met).
    * - R6
      - settle_ns had no true final value, and a stuck integrator could pass.
      - high
      - The final value from a transfer phase held 1 us; no settling time unless the step is within 1 % of the
        capacitor-ratio prediction (L2).
      - ``integ``; tests of measure.settle (flat, stuck, swapped, kicked, NaN).
-     - RESULT_R6
+     - CI run: settling 13.74 to 28.36 ns (met); integ_step_ratio -0.5939 to -0.4877 % (met).
    * - R7
      - The ADC's sampling instant was not at the macro's ports.
      - high
      - The macro exports smp; the ADC model and the comparator's strobe take their timing from the macro.
      - ``tone`` at tt with the ADC on smp and once on CLK.
-     - RESULT_R7
+     - CI run: thd -83.04 to -77.39 dB (met); gain_100k -6.27 to -6.202 dB (met). With the ADC on CLK (hand run, doc/hand-runs.md) the gain read 0.45 dB low and THD 7 dB worse.
    * - R8
      - The noise budget left out terms that decide the stretch SNDR.
      - medium
@@ -73,39 +73,46 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        real-number model's seeded noise. The capacitors stay as they are: 66 dB would cost about 7.2 mW.
      - ``model`` (sndr_model, the model's own SNDR on a long 100 kHz record; noise_check_ratio); tests of the
        budget.
-     - RESULT_R8
+     - Hand runs of ``model``: sndr_model 63.98 dB at tt and 65.0 dB at ff_cold (stretch, unmet; noise an
+       estimate from .noise); the .noise check reads 1.39 times the budget's V1 variance at tt.
    * - R9
      - CI time had no budget; the estimate was about 300 core-minutes.
      - medium
      - A time table per bench from the CI run; levers taken where a figure moves by less than a tenth of its
        margin.
      - doc/bench-times.md from the CI run.
-     - RESULT_R9
+     - Unmet: 704 core-minutes and 109 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
    * - R10
-     - A 20 MHz clock keeps the SC ratios but not the prefilter.
+     - A 20 MHz clock keeps the SC ratios but not the prefilter: its loading doubles to 3.1 % at tt and 4.0 % at
+       ss_hot, and the 200 kHz gain reads -6.397 and -6.492 dB against -6.32 dB.
      - medium
-     - Decided with the 20 MHz mode.
-     - clk20 and tone at ss_hot.
-     - Not built yet (pending: clk20).
+     - None in this landing: a prefilter of 330 ohm and 80.6 pF for both clocks (no mode pin, 0.027 mm^2 more MIM)
+       reads -6.284 dB at ss_hot with the clk20 deck, and waits for its own review. Settling in the 22 ns window is
+       not the cause (what integ2 samples is within 0.07 % at ss_hot). The ADC is read 4.5 ns after smp falls at
+       20 MHz, before the ADC model's reset.
+     - ``clk20`` at tt and ss_hot; the integ bench at a 50 ns clock by hand; the clk20 deck with that prefilter at
+       ss_hot; tests of post_adc's clk20 mode.
+     - clk20_gain -6.397 and -6.492 dB (missed, stretch); clk20_atten 39.24 and 41.27 dB (met); -6.284 dB with the
+       proposed prefilter.
    * - S1
      - The fused code's offset over temperature and supply was not shown.
      - high
      - A drift bench: each seed trimmed at 27 C and 1.8 V with the corner's process, the code held at the
        corner's supply and temperature; a drift budget in the design notes.
      - ``drift`` (offset_drift, two seeds at ss_hot, ss_cold, ff_cold).
-     - RESULT_S1
+     - CI run: offset_drift -0.2973 to 0.975 mV (met).
    * - S2
      - The ADC could sample after the output's valid phase.
      - high
      - smp falls before ph1e by at least 1 ns; every top-level figure read from the ADC model.
      - ``clk_phases`` (smp_margin).
-     - RESULT_S2
+     - CI run: smp_margin 1.209 to 2.385 ns (met).
    * - S3
      - The trim DAC's loading and its +/-40 mV range.
      - high
      - Vr = vcm/2 from buffered references; the array attenuated by a series capacitor; LSB raised (L6).
      - ``dacstep`` (dac_range_lo, dac_range_hi gate at 40 mV); ``trimdac`` (lsb, carries).
-     - RESULT_S3
+     - CI run: dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold).
    * - L1
      - THD at ff_cold was made by the ADC model's read (charge of the top-plate gate), not by the filter.
      - high
@@ -113,25 +120,25 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        plates at vcm, over the gain of a second copy of the model that samples a known signal.
      - ``tone`` at every corner (thd_db from the samples, thd_out_db from the outputs 1 ns before smp falls);
        the ADC model alone at ff_cold.
-     - RESULT_L1
+     - CI run: thd -83.04 to -77.39 dB (met); adc_model_thd -106.3 to -76.29 dB (met).
    * - L2
      - The integrator step's initial value was read inside a kick (+4.45 % at ff_cold).
      - medium
      - Initial value read 1 ns before ph1e falls; guard tightened to 1 %.
      - ``integ`` at every corner; a unit test with a kick at ph1's fall.
-     - RESULT_L2
+     - CI run: integ_step_ratio -0.5939 to -0.4877 % (met).
    * - L3
      - The start-up row passed a bias that starts and collapses.
      - high
      - No start time unless every branch is still past its threshold at the end of the run.
      - ``startup``, ``startup_en``; a unit test of a branch that falls back.
-     - RESULT_L3
+     - CI run: startup 0.6891 to 1.425 us (met); startup_enable 1.115 to 1.649 us (met).
    * - L4
      - The start-up benches used ideal CMFB phases, an ideal C7 and one OTA's load on the bias.
      - medium
      - Start-up of the bias with all its real loads, clocks from clkgen, kit capacitors.
      - ``startup``, ``startup_en`` at every corner.
-     - RESULT_L4
+     - CI run: startup 0.6891 to 1.425 us (met); startup_enable 1.115 to 1.649 us (met).
    * - L5
      - offset_trimmed could not fail: the model's swap cancelled the comparator exactly, no noise, one strobe a
        decision, and the transistor trim never ran.
@@ -140,19 +147,19 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        per-strobe noise sized from .noise of the comparator, three windows (32 cal low, 32 cal high, 33 cal
        high), each decision the majority of nine strobes in the controller.
      - ``trim`` (20 seeds); ``make trim-transistor`` on seeds 1 and 2 beside the model's codes.
-     - RESULT_L5
+     - CI run: offset_trimmed -0.4734 to 1.191 mV (met); cmp_noise 0.1538 to 0.3059 mV (printed); cmp_offset_sigma 4.414 mV (met). make trim-transistor on seeds 1 and 2 beside the model's codes: doc/hand-runs.md.
    * - L6
      - The trim DAC could not reach +/-40 mV (36.7 mV at ff_cold).
      - high
      - The attenuating capacitor from 107.5 to 123.2 fF: LSB 1.12 times larger.
      - ``dacstep`` (dac_range_lo, dac_range_hi at least 40 mV, steps 1.0 to 1.5 mV) at every corner.
-     - RESULT_L6
+     - CI run: dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold); dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met).
    * - L7
      - The comparator's reset kick reached V3 while integ2's C9 sampled it (the strobe ended on smp).
      - medium
      - The strobe is ph1 and cmp_clk, so it ends after ph1e has fallen.
      - ``trim`` (its cal windows run with the comparator strobing every period).
-     - RESULT_L7
+     - CI run: offset_trimmed -0.4734 to 1.191 mV (met).
    * - L8
      - m= alone gave the MIM arrays and gates one unit's mismatch sigma.
      - medium
@@ -165,13 +172,13 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - The boosted and isolated-well nodes carry their well capacitances, estimated from integ1's drawn wells
        (the wrapper ``bootsw``).
      - ``switches`` (switch_ron, bootsw_stress) at every corner.
-     - RESULT_L9
+     - CI run: switch_ron 0.317 to 0.865 kohm (met); bootsw_stress 1.82 to 1.935 V (met).
    * - L10
      - Measurement functions without known-answer, both-orders or garbled-input tests.
      - medium
      - Tests for every function named, in tests/ with inputs in tests/cases/.
      - ``make unit``.
-     - RESULT_L10
+     - 102 tests passed in the CI run (make unit); 195 with the tests of the model, logic, flow and plots, by hand.
    * - L11
      - The transistor response strayed from the ideal of its own capacitors by up to 0.8 dB at 2 MHz.
      - medium
@@ -179,7 +186,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        the prefilter at each corner, and explained in the design notes.
      - ``tone`` and ``response`` at every corner against model/ladder.py with the prefilter at that corner
        (doc/hand-runs.md).
-     - RESULT_L11
+     - Gaps at 500 kHz and 2 MHz within 0.1 and 0.5 dB; at 100 kHz 0.11 to 0.12 dB, explained in note 53 (doc/hand-runs.md, response of the first CI run of 2026-12-24).
    * - D1
      - The 1.5 mV step limit is met only on an extraction that adds about 60 fF across each 10-unit MIM branch of
        integ1; a hand extraction of one unit finds 4.1 of its 4.6 fF plate-to-plate term to be metal4 over metal3,
@@ -190,7 +197,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        ss_hot without the term, about 1.44 mV with it, and 40.8 mV at ff_cold as ``dacstep`` reads it. The
        extraction is signoff's and is not changed; the bias is written down in the design notes (notes 51, 53).
      - ``dacstep`` (dac_step_lo, dac_step_hi, dac_range_lo, dac_range_hi) at every corner in the CI run.
-     - RESULT_D1
+     - CI run: dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met); dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold).
    * - D2
      - ``dacstep`` reads its range windows 2.2 us after an 80 mV step while the filter still rings: 30.3 steps for
        31 at the code-63 end, and the code-32 window carries the 31-to-32 overshoot (step_lo 2 % high).
@@ -214,7 +221,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - Quantisation from the trim at 27 C (1.42 mV), a DAC gain-drift share, and the budget's range of filter
        offsets (6 mV) stated in the design notes; trim_rtl's limit follows.
      - ``trim_rtl`` (its limit is quantisation plus comparator noise); a case file at the largest LSB.
-     - RESULT_D4
+     - ``trim_rtl`` by hand: 2349 cases, 0 failures, codes 0 to 63 reached.
    * - D5
      - Capacitances in trimdac's comments and in the dac_switches deck no longer matched the netlist (716, 110 and
        99 fF for 742, 136 and 117 fF).

@@ -79,6 +79,44 @@ of the macro is taken with the outputs loaded by a SAR ADC's input, a 1 pF sampl
 
 <!-- results table: tools/results_table.py -->
 
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| function_tt | -6.32 to -5.72 dB | -6.231 |  |  |  | schematic, integ1 extracted |
+| gain_100k | -6.32 to -5.72 dB | -6.231 | -6.27 | -6.243 | -6.202 | schematic, integ1 extracted |
+| atten_2m | >= 32 dB | 36 | 36.92 | 36.69 | 35.32 | schematic, integ1 extracted |
+| thd | <= -60 dB | -83.04 | -77.39 | -80.21 | -81.52 | schematic, integ1 extracted |
+| power | <= 6 mW | 3.344 |  |  |  | schematic, integ1 extracted |
+| settling | <= 45 ns | 19.69 | 27.94 | 28.36 | 13.74 | schematic, integ1 extracted |
+| ota_pm | >= 60 deg | 74.28 | 73.98 | 75.63 | 73.44 | schematic, integ1 extracted |
+| startup | <= 10 us | 0.7557 | 0.8776 | 1.425 | 0.6891 | schematic, integ1 extracted |
+| offset_trimmed | -2 to 2 mV | -0.473 .. 1.19 (20) |  |  |  | model |
+| offset_untrimmed | printed mV | -4.19 .. 4.48 (20) |  |  |  | schematic, integ1 extracted |
+| startup_enable | <= 10 us | 1.229 | 1.456 | 1.649 | 1.115 | schematic, integ1 extracted |
+| switch_ron | <= 1 kohm | 0.459 | 0.7413 | 0.865 | 0.317 | schematic |
+| bootsw_stress | <= 1.95 V | 1.877 | 1.82 | 1.828 | 1.935 | schematic |
+| clk_gap | >= 1.5 ns | 1.92 | 2.457 | 2.046 | 1.513 | schematic |
+| clk_window | >= 45 ns | 45.54 | 45.01 | 45.15 | 45.98 | schematic |
+| smp_margin | >= 1 ns | 1.619 | 2.052 | 2.385 | 1.209 | schematic |
+| integ_window | >= 45 ns | 47.58 | 46.97 | 47.39 | 48.15 | schematic, integ1 extracted |
+| integ_step_ratio | -1 to 1 % | -0.539 | -0.5025 | -0.4877 | -0.5939 | schematic, integ1 extracted |
+| adc_model_thd | <= -70 dB | -85 | -79.49 | -76.29 | -106.3 | schematic, integ1 extracted |
+| loop_op | <= 10 mV | 3.766 | 4.119 | 3.77 | 3.8 | schematic, integ1 extracted |
+| integ23_pm | >= 60 deg | 76.13 | 76.64 | 79.41 | 74.51 | schematic, integ1 extracted |
+| charge_step_os | <= 10 % | 0.0003619 | 0.0001968 | 0.0001352 | 0.0005654 | schematic, integ1 extracted |
+| cm_kick | <= 10 % | 0.3767 | 1.698 | 3.403 | 0.4091 | schematic, integ1 extracted |
+| cm_recovery | <= 3 periods | 2.632 | 2.732 | 2.722 | 2.587 | schematic, integ1 extracted |
+| bias_loops | <= 10 % | 5.399 | 3.815 | 2.626 | 7.087 | schematic, integ1 extracted |
+| stability_op | <= 10 mV | 3.844 | 4.125 | 3.854 | 3.871 | schematic, integ1 extracted |
+| dac_step_lo | 1 to 1.5 mV | 1.324 | 1.349 | 1.316 | 1.297 | schematic, integ1 extracted |
+| dac_step_hi | 1 to 1.5 mV | 1.293 | 1.315 | 1.299 | 1.265 | schematic, integ1 extracted |
+| dac_range_lo | >= 40 mV | 40.87 | 41.58 | 40.86 | 40.06 | schematic, integ1 extracted |
+| dac_range_hi | >= 40 mV | 39.17 | 39.85 | 39.16 | 38.36 | schematic, integ1 extracted |
+| dac_dnl | >= 0.5  | 0.965 .. 1.01 (20) |  |  |  | schematic |
+| offset_drift | -2 to 2 mV |  | -0.261 .. 0.9 (2) | -0.0289 .. 0.939 (2) | -0.297 .. 0.975 (2) | schematic, integ1 extracted |
+| cmp_noise | printed mV | 0.2184 | 0.3059 | 0.1869 | 0.1538 | estimate from .noise, schematic |
+| cmp_decide | <= 5 ns | 1.435 | 1.963 | 1.665 | 1.052 | schematic |
+| cmp_offset_sigma | <= 6 mV | 4.414 |  |  |  | schematic |
+
 Each row's source says how its figure was made. Schematic means every block as kit transistors with junction areas
 and estimated wire loads, which is how the block benches (switches, clock phases, comparator, trim DAC) run. The
 macro's own benches (tone, response, integ, loop, startup, startup_en, stability, dacstep, trim, drift) simulate
@@ -91,12 +129,12 @@ transistors takes about 35 CPU-minutes a sample. Mismatch rows hold 20 fixed see
 range and the number of samples. The drift row holds two seeds at each of the other corners, with the code trimmed
 at 27 C and 1.8 V. Rows marked stretch are printed and gate nothing.
 
-In the clean-clone CI run of 24 December 2026 the verdict was SIGNOFF FAIL. dac_range_hi was missed at every corner:
-from code 63 to code 32 the output moves 38.4 to 39.8 mV against the 40 mV of the specification's trim range (the
-other direction, dac_range_lo, reaches 40.1 to 41.6 mV). The rows model_gain_500k, trim_logic, reset_x, flow_drc,
-flow_setup and flow_hold were not measured, because their benches (the real-number model, the controller's
-self-checking bench and reset test, and its OpenROAD flow) were not part of that run, and neither were the stretch
-rows sndr_model, clk20_gain and clk20_atten.
+The table comes from the clean-clone CI run of 24 December 2026 (23:14 UTC, commit c86256d), whose verdict was
+SIGNOFF FAIL on one row: dac_range_hi read 38.4 to 39.8 mV against 40 mV. The trim DAC's attenuating capacitor was
+then raised from 123.2 to 132.9 fF, which moves every DAC figure up by about 6.4 % (about 40.8 mV at ff_cold as the
+bench reads it). The rows of the real-number model, the trim controller's benches and flow, and the 20 MHz bench were
+added after that run; the README gives their figures from hand runs. The rows and parts still open, each with its
+best figure and reason, are in signoff/pending.
 
 ## Offset trim
 
@@ -158,30 +196,25 @@ not a simulated figure. model/noise_budget.py carries each sampled noise term th
 equations to the output and integrates it over 0 to 500 kHz. The terms are kT/C of every branch capacitor in both
 phases, each OTA's thermal noise where its transfer phase ends, each OTA's noise in its hold phase as the next stage
 or the ADC samples it, and the prefilter's resistors folded by C4's sampling. The capacitors are the realised ones of
-the integrators' netlists. The OTA terms rest on an excess-noise factor of 2, so we check them against .noise of
-integ1 frozen in its transfer phase, the .noise deck of benches/model_run.py run once by hand at tt on the schematic
-(24 December 2026). It gives V1 a variance of 34 860 uV^2 (187 uV rms), 1.94 times what the script computes for the
-same state, so every OTA term is scaled up by 2.04 (`python3 -m model.noise_budget --noise-v1-uv2 34860.3`).
+the integrators' netlists. The OTA terms rest on an excess-noise factor of 2, so the model bench checks them at every
+corner against `.noise` of integ1 frozen in its transfer phase (extracted). At tt that run gives V1 158 uV rms
+where the script computes 134 uV, so every OTA term is scaled up by 1.43.
 
-| term at the output, 0 to 500 kHz | as computed (uV rms) | OTA terms scaled to .noise (uV rms) |
+| term at the output, 0 to 500 kHz, tt | as computed (uV rms) | OTA terms scaled to .noise (uV rms) |
 |---|---|---|
 | kT/C of the branch capacitors | 68.5 | 68.5 |
-| OTAs at the end of their transfer phases | 58.1 | 83.1 |
-| OTA3 in its hold phase, as the ADC samples it | 30.4 | 43.4 |
+| OTAs at the end of their transfer phases | 58.1 | 69.6 |
+| OTA3 in its hold phase, as the ADC samples it | 30.4 | 36.4 |
 | prefilter resistors | 2.2 | 2.2 |
-| total | 101.4 | 127.0 |
-| SNR for 1 Vpp differential in (0.177 V rms out) | 64.8 dB | 62.9 dB |
-| SNDR with THD at -83.0 dB | 64.8 dB | 62.8 dB |
+| total | 101.4 | 112.7 |
+| SNR for 1 Vpp differential in (0.177 V rms out) | 64.8 dB | 63.9 dB |
 
-All figures are estimates at 27 C from the realised capacitors (model). The THD is the tone bench's at tt in the
-clean-clone CI run of 24 December 2026 (schematic, integ1 extracted).
-
-The estimate puts the SNDR at 62.8 dB, so the stretch SNDR of 66 dB is not reached as built. Every term falls as 1/k
-when every capacitor grows k times, so 66 dB needs about 2.1 times the capacitance, with gm and OTA current 2.1 times
-larger to keep the settling and the prefilter's R halved with its C doubled. By the power budget's split that is
-about 8.4 mW against the specification's 6 mW, more than the macro can spend. Without the .noise check the
-script's own OTA terms would give 64.8 dB. The stretch row sndr_model, the SNDR on the real-number model, was not
-measured in the CI run, because that run holds no model bench.
+All figures are estimates at 27 C from the realised capacitors (model). The real-number model carries the same terms
+as seeded noise, and its SNDR on a long 100 kHz record is the stretch row sndr_model: 63.98 dB at tt in a hand run of the model bench.
+The stretch SNDR of 66 dB is therefore not reached as built. Every term falls as 1/k when every capacitor grows k
+times, so 66 dB needs about 1.65 times the capacitance (1.75 times with the worst corner's THD), with gm and OTA
+current grown alike to keep the settling and the prefilter's R lowered by the same factor with its C raised. By the
+power budget's split that is about 6.9 to 7.2 mW against the specification's 6 mW, so the capacitors stay as they are.
 
 ## Curves
 

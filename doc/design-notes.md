@@ -324,12 +324,31 @@ unknown output bit. `flow` takes rtl/trim_ctrl.sv through the stock OpenROAD flo
 the 50 ns period of the 20 MHz stretch clock: no routing violation, 8.03 ns of setup slack and 0.228 ns of hold
 slack (`flow`, hand run; the CI run named in the README repeats it).
 
+## 20 MHz clock (benches/clk20.sp)
+
+20 MHz with a 1 MHz corner keeps every capacitor ratio, so the clk20 bench runs the same macro at twice the clock.
+We add no mode pin and no second prefilter, since the 20 MHz rows are stretch rows.
+
+54. **clk20_gain missed at 20 MHz** (stretch row). Symptom: with the whole macro clocked at 20 MHz the gain at 200 kHz
+    reads -6.397 dB at tt and -6.492 dB at ss_hot against -6.32 dB; the attenuation at 4 MHz is 39.24 and 41.27 dB
+    (`clk20` at tt and ss_hot, schematic with integ1 extracted). Cause: the prefilter's loading. Its sampled output
+    lies 3.1 % (tt) and 4.0 % (ss_hot) below the bare RC, because each period the input recharges about 1.4 pF (C4 with
+    its bottom plate and switch junctions) through R and the source's 100 ohm, and at twice the rate that costs twice
+    the gain: 0.27 and 0.35 dB, against 0.13 dB at 10 MHz. The integrators' settling is not the cause: in the 22 ns
+    window a full-scale step on integ1 is 0.42 % from its final value at ss_hot, but what integ2 samples is within
+    0.07 % of it (the integ bench at a 50 ns clock by hand). Fix: none in this landing, since it changes the
+    architecture. A prefilter of 330 ohm and 80.6 pF for both clocks reads -6.284 dB at ss_hot (the clk20 run deck with
+    that prefilter) for 0.027 mm^2 more MIM; it waits for its own review. Also found: the ADC model's reset, sized for
+    10 MHz, starts 5.9 ns after smp falls at 20 MHz and spoiled the 6 ns read (-0.053 dB and +2.5 dB on the
+    attenuation at tt), so the clk20 figures read the ADC at 4.5 ns and refuse a run whose plates move within 0.5 ns of
+    that read.
+
 ## CI time
 
 The specification's budget for CI is 200 core-minutes in all, 30 minutes on 8 cores. It is not met. The clean-clone
 run of 2026-12-24 (23:14, before the model, the logic benches, the flow and the 20 MHz bench) took 701 CPU-minutes
-and 108.5 minutes on 8 cores (`time .ci/run`), and the run named in the README, with all of them, takes more
-(doc/bench-times.md).
+and 108.5 minutes on 8 cores (`time .ci/run`); the benches added since add about 150 core-minutes by their hand
+runs (doc/bench-times.md).
 
 Where it goes. Every bench that holds integ1 simulates its extracted netlist, 766 more capacitors than the schematic,
 and that alone more than doubles a run: `integ` at tt took 160 CPU-seconds with the schematic integ1 and 379 with the
