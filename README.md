@@ -104,11 +104,12 @@ signoff/korund.toml BENCH --corner C`), on the present commit:
 | flow_setup | >= 0 ns | 8.027 | slow and fast libraries, 5 % derate | OpenROAD flow |
 | flow_hold | >= 0 ns | 0.228 | slow and fast libraries, 5 % derate | OpenROAD flow |
 
-The model figures at tt come from the model rerun on that run's own block parameters after note 52's fix; the
-clk20 and model runs at ss_hot and ff_cold are the only corners run by hand.
+The model figures at tt come from the model rerun on that run's own block parameters after note 52's fix. The model
+bench was run by hand at tt and ff_cold and the clk20 bench at tt and ss_hot; their other corners come with the CI
+run of the present commit.
 
 The datasheet (doc/datasheet.md) gives the pins, normal operation, the trim procedure and the main curves. Runs
-outside CI are in doc/hand-runs.md (the ADC clocked from CLK, the trim on transistors, the drift over 20 seeds, the
+outside CI are in doc/hand-runs.md (the ADC clocked from CLK, the trim on transistors, the drift over more seeds, the
 transistor response beside the ideal one), the crossings of the ranges in doc/crossings.md, the time of every bench
 in doc/bench-times.md, and every design failure met on the way in doc/design-notes.md. The review table is
 doc/design_review.rst.
