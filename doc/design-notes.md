@@ -342,6 +342,10 @@ We add no mode pin and no second prefilter, since the 20 MHz rows are stretch ro
     10 MHz, starts 5.9 ns after smp falls at 20 MHz and spoiled the 6 ns read (-0.053 dB and +2.5 dB on the
     attenuation at tt), so the clk20 figures read the ADC at 4.5 ns and refuse a run whose plates move within 0.5 ns of
     that read.
+    In the clean-clone CI run of a7a5786 the clk20 run at ss_cold gave no value: the post refused it because the
+    ADC model's reference copy missed its known signal by 9.4 mV rms. The benches' ADC model (benches/harness.inc)
+    starts its reset from a delay sized for 10 MHz; at 20 MHz that reset reaches the read. Its fix is a reset delay
+    that the deck sets, not yet made.
 
 ## CI time
 
