@@ -26,19 +26,19 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        reset code 32; the LSB later raised for the range (L6).
      - ``dacstep`` (rows dac_step_lo, dac_step_hi) at every corner; ``trimdac`` (dac_dnl, 20 seeds); ``trim``
        (offset_trimmed, 20 seeds); ``drift`` (offset_drift).
-     - CI run: dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met); dac_dnl 0.9654 to 1.01 (met); offset_trimmed -0.4734 to 1.191 mV (met); offset_drift -0.2973 to 0.975 mV (met).
+     - CI run: dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met); dac_dnl 0.9535 to 1.004 (met); offset_trimmed -0.02239 to 1.367 mV (met); offset_drift 0.9014 to 1.225 mV (met).
    * - R2
      - Phase margin planned in the transfer phase, where the hold phase is the worse loop.
      - high
      - The least margin of both phases with real loads; every other loop printed beside it.
      - ``loop`` (ota_pm); ``stability`` (integ2, integ3, CM loops, bias loops, charge-step overshoot).
-     - CI run: ota_pm 73.44 to 75.63 deg (met); integ23_pm 74.51 to 79.41 deg (met); charge_step_os 0.0001352 to 0.0005654 % (met); cm_kick 0.3767 to 3.403 % (met); cm_recovery 2.587 to 2.732 periods (met); bias_loops 2.626 to 7.087 % (met).
+     - CI run: ota_pm 73.44 to 75.63 deg (met); integ23_pm 74.51 to 79.41 deg (met); charge_step_os 0.0001351 to 0.0005654 % (met); cm_kick 0.3768 to 3.403 % (met); cm_recovery 2.589 to 2.731 periods (met); bias_loops 2.611 to 7.06 % (met).
    * - R3
      - The AC loop bench had no DC operating point.
      - medium
      - Bench-only bleeds; the frozen operating point compared with the clocked one within 10 mV.
      - ``loop`` (loop_op); ``stability`` (its own op_err_mv); tests of post_loop.
-     - CI run: loop_op 3.766 to 4.119 mV (met); stability_op 3.844 to 4.125 mV (met).
+     - CI run: loop_op 3.766 to 4.118 mV (met); stability_op 3.843 to 4.124 mV (met).
    * - R4
      - Transmission gates at 0.9 V do not conduct at ss_cold; the input pair's headroom.
      - high
@@ -58,13 +58,13 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - The final value from a transfer phase held 1 us; no settling time unless the step is within 1 % of the
        capacitor-ratio prediction (L2).
      - ``integ``; tests of measure.settle (flat, stuck, swapped, kicked, NaN).
-     - CI run: settling 13.74 to 28.36 ns (met); integ_step_ratio -0.5939 to -0.4877 % (met).
+     - CI run: settling 13.76 to 28.39 ns (met); integ_step_ratio -0.5939 to -0.4878 % (met).
    * - R7
      - The ADC's sampling instant was not at the macro's ports.
      - high
      - The macro exports smp; the ADC model and the comparator's strobe take their timing from the macro.
      - ``tone`` at tt with the ADC on smp and once on CLK.
-     - CI run: thd -83.04 to -77.39 dB (met); gain_100k -6.27 to -6.202 dB (met). With the ADC on CLK (hand run, doc/hand-runs.md) the gain read 0.45 dB low and THD 7 dB worse.
+     - CI run: thd -83.04 to -77.4 dB (met); gain_100k -6.27 to -6.202 dB (met). With the ADC on CLK (hand run, doc/hand-runs.md) the gain read 0.45 dB low and THD 7 dB worse.
    * - R8
      - The noise budget left out terms that decide the stretch SNDR.
      - medium
@@ -73,15 +73,14 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        real-number model's seeded noise. The capacitors stay as they are: 66 dB would cost about 7.2 mW.
      - ``model`` (sndr_model, the model's own SNDR on a long 100 kHz record; noise_check_ratio); tests of the
        budget.
-     - Hand runs of ``model``: sndr_model 63.98 dB at tt and 65.0 dB at ff_cold (stretch, unmet; noise an
-       estimate from .noise); the .noise check reads 1.39 times the budget's V1 variance at tt.
+     - CI run: sndr_model 63.13 to 65.42 dB (stretch, unmet at tt, ss_hot, ss_cold, ff_cold).
    * - R9
      - CI time had no budget; the estimate was about 300 core-minutes.
      - medium
      - A time table per bench from the CI run; levers taken where a figure moves by less than a tenth of its
        margin.
      - doc/bench-times.md from the CI run.
-     - Unmet: 704 core-minutes and 109 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
+     - Unmet: 749 core-minutes and 119 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
    * - R10
      - A 20 MHz clock keeps the SC ratios but not the prefilter: its loading doubles to 3.1 % at tt and 4.0 % at
        ss_hot, and the 200 kHz gain reads -6.397 and -6.492 dB against -6.32 dB.
@@ -100,7 +99,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - A drift bench: each seed trimmed at 27 C and 1.8 V with the corner's process, the code held at the
        corner's supply and temperature; a drift budget in the design notes.
      - ``drift`` (offset_drift, two seeds at ss_hot, ss_cold, ff_cold).
-     - CI run: offset_drift -0.2973 to 0.975 mV (met).
+     - CI run: offset_drift 0.9014 to 1.225 mV (met).
    * - S2
      - The ADC could sample after the output's valid phase.
      - high
@@ -112,7 +111,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - high
      - Vr = vcm/2 from buffered references; the array attenuated by a series capacitor; LSB raised (L6).
      - ``dacstep`` (dac_range_lo, dac_range_hi gate at 40 mV); ``trimdac`` (lsb, carries).
-     - CI run: dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold).
+     - CI run: dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met).
    * - L1
      - THD at ff_cold was made by the ADC model's read (charge of the top-plate gate), not by the filter.
      - high
@@ -120,13 +119,13 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        plates at vcm, over the gain of a second copy of the model that samples a known signal.
      - ``tone`` at every corner (thd_db from the samples, thd_out_db from the outputs 1 ns before smp falls);
        the ADC model alone at ff_cold.
-     - CI run: thd -83.04 to -77.39 dB (met); adc_model_thd -106.3 to -76.29 dB (met).
+     - CI run: thd -83.04 to -77.4 dB (met); adc_model_thd -106.2 to -76.29 dB (met).
    * - L2
      - The integrator step's initial value was read inside a kick (+4.45 % at ff_cold).
      - medium
      - Initial value read 1 ns before ph1e falls; guard tightened to 1 %.
      - ``integ`` at every corner; a unit test with a kick at ph1's fall.
-     - CI run: integ_step_ratio -0.5939 to -0.4877 % (met).
+     - CI run: integ_step_ratio -0.5939 to -0.4878 % (met).
    * - L3
      - The start-up row passed a bias that starts and collapses.
      - high
@@ -147,19 +146,19 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        per-strobe noise sized from .noise of the comparator, three windows (32 cal low, 32 cal high, 33 cal
        high), each decision the majority of nine strobes in the controller.
      - ``trim`` (20 seeds); ``make trim-transistor`` on seeds 1 and 2 beside the model's codes.
-     - CI run: offset_trimmed -0.4734 to 1.191 mV (met); cmp_noise 0.1538 to 0.3059 mV (printed); cmp_offset_sigma 4.414 mV (met). make trim-transistor on seeds 1 and 2 beside the model's codes: doc/hand-runs.md.
+     - CI run: offset_trimmed -0.02239 to 1.367 mV (met); cmp_noise 0.2184 mV (printed); cmp_offset_sigma 4.414 mV (met). make trim-transistor on seeds 1 and 2 beside the model's codes: doc/hand-runs.md.
    * - L6
      - The trim DAC could not reach +/-40 mV (36.7 mV at ff_cold).
      - high
      - The attenuating capacitor from 107.5 to 123.2 fF: LSB 1.12 times larger.
      - ``dacstep`` (dac_range_lo, dac_range_hi at least 40 mV, steps 1.0 to 1.5 mV) at every corner.
-     - CI run: dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold); dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met).
+     - CI run: dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met); dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met).
    * - L7
      - The comparator's reset kick reached V3 while integ2's C9 sampled it (the strobe ended on smp).
      - medium
      - The strobe is ph1 and cmp_clk, so it ends after ph1e has fallen.
      - ``trim`` (its cal windows run with the comparator strobing every period).
-     - CI run: offset_trimmed -0.4734 to 1.191 mV (met).
+     - CI run: offset_trimmed -0.02239 to 1.367 mV (met).
    * - L8
      - m= alone gave the MIM arrays and gates one unit's mismatch sigma.
      - medium
@@ -178,7 +177,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - medium
      - Tests for every function named, in tests/ with inputs in tests/cases/.
      - ``make unit``.
-     - 102 tests passed in the CI run (make unit); 195 with the tests of the model, logic, flow and plots, by hand.
+     - 195 tests passed in the CI run (make unit).
    * - L11
      - The transistor response strayed from the ideal of its own capacitors by up to 0.8 dB at 2 MHz.
      - medium
@@ -197,7 +196,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        ss_hot without the term, about 1.44 mV with it, and 40.8 mV at ff_cold as ``dacstep`` reads it. The
        extraction is signoff's and is not changed; the bias is written down in the design notes (notes 51, 53).
      - ``dacstep`` (dac_step_lo, dac_step_hi, dac_range_lo, dac_range_hi) at every corner in the CI run.
-     - CI run: dac_step_lo 1.297 to 1.349 mV (met); dac_step_hi 1.265 to 1.315 mV (met); dac_range_lo 40.06 to 41.58 mV (met); dac_range_hi 38.36 to 39.85 mV (unmet at tt, ss_hot, ss_cold, ff_cold).
+     - CI run: dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met); dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met).
    * - D2
      - ``dacstep`` reads its range windows 2.2 us after an 80 mV step while the filter still rings: 30.3 steps for
        31 at the code-63 end, and the code-32 window carries the 31-to-32 overshoot (step_lo 2 % high).
@@ -221,7 +220,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - Quantisation from the trim at 27 C (1.42 mV), a DAC gain-drift share, and the budget's range of filter
        offsets (6 mV) stated in the design notes; trim_rtl's limit follows.
      - ``trim_rtl`` (its limit is quantisation plus comparator noise); a case file at the largest LSB.
-     - ``trim_rtl`` by hand: 2349 cases, 0 failures, codes 0 to 63 reached.
+     - CI run: trim_logic 0 (met).
    * - D5
      - Capacitances in trimdac's comments and in the dac_switches deck no longer matched the netlist (716, 110 and
        99 fF for 742, 136 and 117 fF).

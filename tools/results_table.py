@@ -12,7 +12,12 @@ import sys
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MODEL_FIGURES = {"offset_trimmed"}   # computed on the model from transistor figures (benches/trim_run.py)
 # figures whose source is not their bench's
-FIGURE_SOURCES = {"trim.vos_mv": "schematic", "trim.noise_mv": "estimate from .noise, schematic"}
+FIGURE_SOURCES = {"trim.vos_mv": "schematic", "trim.noise_mv": "estimate from .noise, schematic",
+                  "model.gain_err_500k_db": "model against schematic, integ1 extracted",
+                  "model.sndr_db": "model, noise an estimate from .noise", "model.model_gain_100k_db": "model",
+                  "model.model_atten_2m_db": "model", "trim_rtl.failures": "model (logic)",
+                  "reset.unknown_outputs": "logic", "flow.route_violations": "OpenROAD flow",
+                  "flow.setup_slack_ns": "OpenROAD flow", "flow.hold_slack_ns": "OpenROAD flow"}
 # benches whose circuit holds no integ1, while every other bench simulates integ1 as extracted from its layout
 BLOCK_BENCHES = {"switches", "clk_phases", "comparator", "trimdac", "dac_switches", "ota_ac", "prefilter"}
 

@@ -84,13 +84,20 @@ of the macro is taken with the outputs loaded by a SAR ADC's input, a 1 pF sampl
 | function_tt | -6.32 to -5.72 dB | -6.231 |  |  |  | schematic, integ1 extracted |
 | gain_100k | -6.32 to -5.72 dB | -6.231 | -6.27 | -6.243 | -6.202 | schematic, integ1 extracted |
 | atten_2m | >= 32 dB | 36 | 36.92 | 36.69 | 35.32 | schematic, integ1 extracted |
-| thd | <= -60 dB | -83.04 | -77.39 | -80.21 | -81.52 | schematic, integ1 extracted |
+| thd | <= -60 dB | -83.04 | -77.4 | -80.2 | -81.67 | schematic, integ1 extracted |
 | power | <= 6 mW | 3.344 |  |  |  | schematic, integ1 extracted |
-| settling | <= 45 ns | 19.69 | 27.94 | 28.36 | 13.74 | schematic, integ1 extracted |
+| settling | <= 45 ns | 19.71 | 28.03 | 28.39 | 13.76 | schematic, integ1 extracted |
 | ota_pm | >= 60 deg | 74.28 | 73.98 | 75.63 | 73.44 | schematic, integ1 extracted |
 | startup | <= 10 us | 0.7557 | 0.8776 | 1.425 | 0.6891 | schematic, integ1 extracted |
-| offset_trimmed | -2 to 2 mV | -0.473 .. 1.19 (20) |  |  |  | model |
-| offset_untrimmed | printed mV | -4.19 .. 4.48 (20) |  |  |  | schematic, integ1 extracted |
+| offset_trimmed | -2 to 2 mV | -0.0224 .. 1.37 (20) |  |  |  | model |
+| offset_untrimmed | printed mV | -4.19 .. 4.49 (20) |  |  |  | schematic, integ1 extracted |
+| model_gain_500k | -0.2 to 0.2 dB | 0.03633 | 0.05825 | 0.04956 | 0.0199 | model against schematic, integ1 extracted |
+| sndr_model | >= 66 dB | 63.98 | 63.13 | 65.42 | 65.01 | model, noise an estimate from .noise |
+| trim_logic | <= 0  | 0 |  |  |  | model (logic) |
+| reset_x | <= 0  | 0 |  |  |  | logic |
+| flow_drc | <= 0  | 0 |  |  |  | OpenROAD flow |
+| flow_setup | >= 0 ns | 8.027 |  |  |  | OpenROAD flow |
+| flow_hold | >= 0 ns | 0.228 |  |  |  | OpenROAD flow |
 | startup_enable | <= 10 us | 1.229 | 1.456 | 1.649 | 1.115 | schematic, integ1 extracted |
 | switch_ron | <= 1 kohm | 0.459 | 0.7413 | 0.865 | 0.317 | schematic |
 | bootsw_stress | <= 1.95 V | 1.877 | 1.82 | 1.828 | 1.935 | schematic |
@@ -98,24 +105,32 @@ of the macro is taken with the outputs loaded by a SAR ADC's input, a 1 pF sampl
 | clk_window | >= 45 ns | 45.54 | 45.01 | 45.15 | 45.98 | schematic |
 | smp_margin | >= 1 ns | 1.619 | 2.052 | 2.385 | 1.209 | schematic |
 | integ_window | >= 45 ns | 47.58 | 46.97 | 47.39 | 48.15 | schematic, integ1 extracted |
-| integ_step_ratio | -1 to 1 % | -0.539 | -0.5025 | -0.4877 | -0.5939 | schematic, integ1 extracted |
-| adc_model_thd | <= -70 dB | -85 | -79.49 | -76.29 | -106.3 | schematic, integ1 extracted |
-| loop_op | <= 10 mV | 3.766 | 4.119 | 3.77 | 3.8 | schematic, integ1 extracted |
+| integ_step_ratio | -1 to 1 % | -0.5391 | -0.5026 | -0.4878 | -0.5939 | schematic, integ1 extracted |
+| adc_model_thd | <= -70 dB | -85 | -79.48 | -76.29 | -106.2 | schematic, integ1 extracted |
+| loop_op | <= 10 mV | 3.766 | 4.118 | 3.77 | 3.8 | schematic, integ1 extracted |
 | integ23_pm | >= 60 deg | 76.13 | 76.64 | 79.41 | 74.51 | schematic, integ1 extracted |
-| charge_step_os | <= 10 % | 0.0003619 | 0.0001968 | 0.0001352 | 0.0005654 | schematic, integ1 extracted |
-| cm_kick | <= 10 % | 0.3767 | 1.698 | 3.403 | 0.4091 | schematic, integ1 extracted |
-| cm_recovery | <= 3 periods | 2.632 | 2.732 | 2.722 | 2.587 | schematic, integ1 extracted |
-| bias_loops | <= 10 % | 5.399 | 3.815 | 2.626 | 7.087 | schematic, integ1 extracted |
-| stability_op | <= 10 mV | 3.844 | 4.125 | 3.854 | 3.871 | schematic, integ1 extracted |
-| dac_step_lo | 1 to 1.5 mV | 1.324 | 1.349 | 1.316 | 1.297 | schematic, integ1 extracted |
-| dac_step_hi | 1 to 1.5 mV | 1.293 | 1.315 | 1.299 | 1.265 | schematic, integ1 extracted |
-| dac_range_lo | >= 40 mV | 40.87 | 41.58 | 40.86 | 40.06 | schematic, integ1 extracted |
-| dac_range_hi | >= 40 mV | 39.17 | 39.85 | 39.16 | 38.36 | schematic, integ1 extracted |
-| dac_dnl | >= 0.5  | 0.965 .. 1.01 (20) |  |  |  | schematic |
-| offset_drift | -2 to 2 mV |  | -0.261 .. 0.9 (2) | -0.0289 .. 0.939 (2) | -0.297 .. 0.975 (2) | schematic, integ1 extracted |
-| cmp_noise | printed mV | 0.2184 | 0.3059 | 0.1869 | 0.1538 | estimate from .noise, schematic |
+| charge_step_os | <= 10 % | 0.0003619 | 0.0001968 | 0.0001351 | 0.0005654 | schematic, integ1 extracted |
+| cm_kick | <= 10 % | 0.3768 | 1.698 | 3.403 | 0.4093 | schematic, integ1 extracted |
+| cm_recovery | <= 3 periods | 2.633 | 2.731 | 2.721 | 2.589 | schematic, integ1 extracted |
+| bias_loops | <= 10 % | 5.377 | 3.793 | 2.611 | 7.06 | schematic, integ1 extracted |
+| stability_op | <= 10 mV | 3.843 | 4.124 | 3.854 | 3.871 | schematic, integ1 extracted |
+| dac_step_lo | 1 to 1.5 mV | 1.409 | 1.434 | 1.399 | 1.38 | schematic, integ1 extracted |
+| dac_step_hi | 1 to 1.5 mV | 1.376 | 1.399 | 1.382 | 1.345 | schematic, integ1 extracted |
+| dac_range_lo | >= 40 mV | 43.49 | 44.23 | 43.47 | 42.63 | schematic, integ1 extracted |
+| dac_range_hi | >= 40 mV | 41.67 | 42.39 | 41.66 | 40.83 | schematic, integ1 extracted |
+| dac_dnl | >= 0.5  | 0.954 .. 1 (20) |  |  |  | schematic |
+| offset_drift | -2 to 2 mV |  | 0.901 .. 1.02 (2) | 0.942 .. 1.22 (2) | 0.938 .. 0.975 (2) | schematic, integ1 extracted |
+| cmp_noise | printed mV | 0.2184 |  |  |  | estimate from .noise, schematic |
 | cmp_decide | <= 5 ns | 1.435 | 1.963 | 1.665 | 1.052 | schematic |
 | cmp_offset_sigma | <= 6 mV | 4.414 |  |  |  | schematic |
+| model_gain_100k | -6.32 to -5.72 dB | -6.193 |  |  |  | model |
+| model_atten_2m | >= 32 dB | 36.06 | 36.99 | 36.77 | 35.36 | model |
+| clk20_gain (stretch) | -6.32 to -5.72 dB | **-6.397** | **-6.492** | no value | **-6.332** | schematic, integ1 extracted |
+| clk20_atten (stretch) | >= 32 dB | 39.24 | 41.27 | no value | 37.65 | schematic, integ1 extracted |
+
+The clk20 rows are read from that run's bench logs, since signoff records no value for a row with a corner that
+gave none: at ss_cold the benches' ADC model, whose reset is sized for 10 MHz, missed its own reference signal
+(design notes, note 54).
 
 Each row's source says how its figure was made. Schematic means every block as kit transistors with junction areas
 and estimated wire loads, which is how the block benches (switches, clock phases, comparator, trim DAC) run. The
@@ -129,12 +144,7 @@ transistors takes about 35 CPU-minutes a sample. Mismatch rows hold 20 fixed see
 range and the number of samples. The drift row holds two seeds at each of the other corners, with the code trimmed
 at 27 C and 1.8 V. Rows marked stretch are printed and gate nothing.
 
-The table comes from the clean-clone CI run of 24 December 2026 (23:14 UTC, commit c86256d), whose verdict was
-SIGNOFF FAIL on one row: dac_range_hi read 38.4 to 39.8 mV against 40 mV. The trim DAC's attenuating capacitor was
-then raised from 123.2 to 132.9 fF, which moves every DAC figure up by about 6.4 % (about 40.8 mV at ff_cold as the
-bench reads it). The rows of the real-number model, the trim controller's benches and flow, and the 20 MHz bench were
-added after that run; the README gives their figures from hand runs. The rows and parts still open, each with its
-best figure and reason, are in signoff/pending.
+The table comes from the clean-clone CI run of 2026-12-25 01:56 UTC (commit a7a5786): SIGNOFF PASS for signoff/korund.toml and SIGNOFF PASS for signoff/integ1.toml. The rows and parts still open, each with its best figure and reason, are in signoff/pending.
 
 ## Offset trim
 
@@ -210,7 +220,7 @@ where the script computes 134 uV, so every OTA term is scaled up by 1.43.
 | SNR for 1 Vpp differential in (0.177 V rms out) | 64.8 dB | 63.9 dB |
 
 All figures are estimates at 27 C from the realised capacitors (model). The real-number model carries the same terms
-as seeded noise, and its SNDR on a long 100 kHz record is the stretch row sndr_model: 63.98 dB at tt in a hand run of the model bench.
+as seeded noise, and its SNDR on a long 100 kHz record is the stretch row sndr_model: 63.98 dB at tt in the same CI run.
 The stretch SNDR of 66 dB is therefore not reached as built. Every term falls as 1/k when every capacitor grows k
 times, so 66 dB needs about 1.65 times the capacitance (1.75 times with the worst corner's THD), with gm and OTA
 current grown alike to keep the settling and the prefilter's R lowered by the same factor with its C raised. By the
