@@ -295,6 +295,12 @@ neighbours, clocks and loads), so a capacitor slip in any integrator moves the m
     the extraction's rather than the circuit's; we have not run a corrected netlist. No fix: the gap leaves
     gain_100k 0.09 dB inside its limit at tt.
 
+55. **The model bench refused ff_cold: "fewer than four points in the settling tail"** (`model` at ff_cold, the
+    first run). Cause: OTA2 settles with a time constant near 1.2 ns there, so its tail from 20 % to 0.2 % of the
+    step lasts about 5 ns, while the staircase run took steps of up to 5 ns between the clock edges. Fix: the
+    staircase run's largest step is 1 ns (the tone run keeps 5 ns); `model` at ff_cold then fits 2.28, 1.16 and
+    2.32 ns for the three OTAs, and the clean-clone CI run of a7a5786 met every model row at every corner.
+
 ## Noise budget (model/noise_budget.py)
 
 Every term is white once sampled, so each is a variance per clock period that the filter's difference equations
