@@ -2,6 +2,12 @@
 
 .include ../cells/korund_ladder.spice
 
+* KLU, the sparse solver for circuits of this size: the same figures as Sparse 1.3 in about three quarters of the time
+.options klu
+
+* The length of the ADC model's reset delay resistor, for a 10 MHz clock; clk20.sp sets its own after this file.
+.param adc_rst_l=100
+
 * Supply, vcm and en ramp from supply_from x their level over supply_ramp, and the clock starts at clk_at. The
 * defaults hold them steady from the start, and a start-up deck sets them after including this file.
 .param supply_from=1 supply_ramp=1n en_rise=1n clk_at=0
@@ -42,7 +48,7 @@ radcrcm adcrcm_src adcrcm 100
 xadcrcm adcrcm 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 m=15 mf=15
 xadcrb1 smp adcrsmpb vdda 0 harness_inv
 xadcrb2 adcrsmpb adcrsmp vdda 0 harness_inv
-xadcr adcrip adcrin adcrsmp adcrcm adcrbp adcrbn vdda 0 harness_adc
+xadcr adcrip adcrin adcrsmp adcrcm adcrbp adcrbn adcrd2 vdda 0 harness_adc
 
 * harness_adc: the input of a SAR ADC, the macro's next stage, bottom-plate sampled
 * While smp is high each 1 pF capacitor tracks the output on its top plate with its bottom plate at vcm. When smp
@@ -50,7 +56,7 @@ xadcr adcrip adcrin adcrsmp adcrcm adcrbp adcrbn vdda 0 harness_adc
 * From 1.5 to 3 ns after the fall the top plates are driven to vcm, as a SAR's DAC does, so that the isolated
 * bottom plates hold vcm - g (vin - vcm) with g = C / (C + Cp), which is what the ADC converts. From 12 ns or more
 * after the fall the bottom plates are reset to vcm, so that each new sample kicks the output as a SAR ADC does.
-.subckt harness_adc inp inn smp vcm bp bn vdd vss
+.subckt harness_adc inp inn smp vcm bp bn d2 vdd vss
 * 1 pF sampling capacitor a side, top plates sp sn, bottom plates bp bn
 xcsp sp bp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xcsn sn bn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
@@ -79,9 +85,10 @@ xdrvb drv drvb vdd vss harness_inv
 xdsp vcm sp drv drvb vdd vss tgate
 xdsn vcm sn drv drvb vdd vss tgate
 
-* reset on rst = nor(smp, smp delayed by about 20 ns), 93 kohm and 0.3 pF between two inverters
+* reset on rst = nor(smp, smp delayed by about 14 ns at 10 MHz), 93 kohm (l = adc_rst_l = 100) and 0.3 pF between
+* two inverters; the delay node d2 is a port, so that a deck at another clock can empty it while smp is high
 xd1 smp d1 vdd vss harness_inv
-xrd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l={adc_rst_l}
 xcd d2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xd3 d2 smpd vdd vss harness_inv
 xrst smp smpd rst vdd vss harness_nor2

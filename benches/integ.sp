@@ -7,6 +7,8 @@
 .param clk_lo=0 clk_hi=1 hold_from=6.552u hold_to=7.6u
 .param vin_a=-0.5 vin_b=0.5 t_ab=2.975u t_ba=3.475u t_ab2=6.475u t_ba2=7.65u
 .include integ_harness.inc
+* KLU: the same figures as Sparse 1.3 in less time
+.options klu
 * OTA1's and OTA2's gates joined to their summing nodes
 rjp g1p s1p 1m
 rjn g1n s1n 1m

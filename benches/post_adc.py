@@ -26,10 +26,10 @@ from measure.traces import (ADC_GAIN_FROM, ADC_NODES, ADC_READ_DELAY, adc_gain, 
 
 OUT_BEFORE = 1e-9     # the outputs are read this long before smp falls
 
-# At a 20 MHz clock the ADC model's bottom-plate reset starts about 5.9 ns after smp falls (tt and ss_hot), so its
-# plates are read at 4.5 ns, when the top plates are at vcm (from 2.75 ns at tt, 4 ns at ss_hot). check_still
-# refuses a run whose plates move within 0.5 ns of that instant.
-CLK20_READ_DELAY = 4.5e-9
+# At a 20 MHz clock the ADC model's plates are read as at 10 MHz, 6 ns after smp falls: its top plates are at vcm
+# from 2.75 ns (tt) to 4 ns (ss_hot), and its reset starts 9.9 ns (ff_cold) to 16.7 ns (ss_cold) after the fall.
+# check_still refuses a run whose plates move within 0.5 ns of that instant.
+CLK20_READ_DELAY = ADC_READ_DELAY
 STILL_SPAN = 0.5e-9
 STILL_TOLERANCE = 2e-3
 

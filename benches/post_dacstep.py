@@ -8,8 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure.traces import ADC_NODES, adc_samples, read_wrdata   # noqa: E402
 from measure.trim import window_levels                           # noqa: E402
 
-WINDOWS = {"31": (4.7e-6, 5.5e-6), "32": (7.2e-6, 8.0e-6), "33": (9.7e-6, 10.5e-6), "0": (12.7e-6, 13.5e-6),
-           "63": (15.7e-6, 16.5e-6)}
+# the last 0.8 us of each code of benches/dacstep.sp, 4.5 us after its step (31 after the start-up)
+WINDOWS = {"31": (4.7e-6, 5.5e-6), "32": (10.0e-6, 10.8e-6), "33": (15.3e-6, 16.1e-6), "0": (20.6e-6, 21.4e-6),
+           "63": (25.9e-6, 26.7e-6)}
 
 
 def figures(path):

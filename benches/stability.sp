@@ -5,6 +5,8 @@
 .param vz2=0 iz2=0 vz3=0 iz3=0 sumcm1=0.5 sumcm2=0.5 sumcm3=0.5 ocm1=0 ocm2=0 ocm3=0
 .param t_dm13=1 t_dm2=1 t_ocm=1 t_cmi=1 t_trn=1 t_trp=1 t_gc=1 t_gt=1 t_gn=1 t_cmc=1
 .include ladder_harness.inc
+* KLU: the same figures as Sparse 1.3 in less time
+.options klu
 
 * Middlebrook probes at OTA2's and OTA3's gates, v(g) - v(s) = +-vz/2 and +-iz/2 into the summing nodes
 vz2p g2p s2p dc 0 ac {vz2/2}

@@ -8,7 +8,7 @@
 * the ADC model on CLK through two inverters instead of smp
 xadcc1 clk adcclkb vdda 0 harness_inv
 xadcc2 adcclkb adcclk vdda 0 harness_inv
-xadc outp outn adcclk vcm adcbp adcbn vdda 0 harness_adc
+xadc outp outn adcclk vcm adcbp adcbn adcd2 vdda 0 harness_adc
 .include pins.inc
 
 * 0.25 V peak a side in antiphase, 1 Vpp differential, through 100 ohm a side

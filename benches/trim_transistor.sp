@@ -3,6 +3,8 @@
 .param vdd=1.8
 .param fclk=10e6 duty=0.5 en_at=0.2u
 .include harness.inc
+* Sparse 1.3, the solver of its recorded runs: KLU (benches/harness_core.inc) has not been run with d_cosim
+.options sparse
 
 * inputs at the common mode, through 100 ohm a side
 rip vcm_src inp 100

@@ -87,8 +87,8 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - medium
      - None in this landing: a prefilter of 330 ohm and 80.6 pF for both clocks (no mode pin, 0.027 mm^2 more MIM)
        reads -6.284 dB at ss_hot with the clk20 deck, and waits for its own review. Settling in the 22 ns window is
-       not the cause (what integ2 samples is within 0.07 % at ss_hot). The ADC is read 4.5 ns after smp falls at
-       20 MHz, before the ADC model's reset.
+       not the cause (what integ2 samples is within 0.07 % at ss_hot). At 20 MHz clk20.sp sets the ADC model's
+       reset delay (10 to 17 ns after smp falls at every corner), and the plates are read at 6 ns, as at 10 MHz.
      - ``clk20`` at tt and ss_hot; the integ bench at a 50 ns clock by hand; the clk20 deck with that prefilter at
        ss_hot; tests of post_adc's clk20 mode.
      - clk20_gain -6.397 and -6.492 dB (missed, stretch); clk20_atten 39.24 and 41.27 dB (met); -6.284 dB with the
@@ -201,10 +201,12 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - ``dacstep`` reads its range windows 2.2 us after an 80 mV step while the filter still rings: 30.3 steps for
        31 at the code-63 end, and the code-32 window carries the 31-to-32 overshoot (step_lo 2 % high).
      - medium
-     - Open: windows 4.5 us after each step add about 5 us to CI's longest run; the capacitor is sized so that the
-       rows pass as the bench reads them, and the settled figures lie above them.
-     - The LDI equations driven with the bench's code sequence reproduce the CI figures within 0.07 mV (review run).
-     - Open, next round of the bench.
+     - Each code is now read over its last 0.8 us, 4.5 us after its step (a run of 26.7 us instead of 16.5); its
+       largest time step of 5 ns, taken at the same time, keeps the run about as long as before.
+     - ``dacstep`` at tt and ss_hot with the new windows (hand runs), then the CI run; tests of post_dacstep with
+       10 mV of ringing for 4.2 us after each step.
+     - At tt step_lo 1.374 mV (1.411 before), step_hi 1.372, range_lo 43.85, range_hi 42.48 mV (41.65 before); at
+       ss_hot 1.399, 1.397, 44.61 and 43.22 mV (hand runs).
    * - D3
      - The trimdac bench's charge tolerance (1e-17 C) reads the 47-to-48 step 11 % high at ff_cold, and its comment
        claimed 0.01 LSB.

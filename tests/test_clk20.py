@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.traces import crossings
+from tests import synthetic_adc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "clk20")
@@ -17,43 +17,15 @@ T = np.arange(0, 7.2e-6, 0.5e-9)
 RECORD_FROM = 7.2e-6 - 100 * 50e-9     # the last 100 periods of a 20 MHz clock
 
 
+def adc_file(path, vout, t=T, **options):
+    return synthetic_adc.adc_file(path, vout, t, **options)
+
+
 def post_adc():
     spec = importlib.util.spec_from_file_location("post_adc", os.path.join(ROOT, "benches", "post_adc.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def smp_wave(t, period=50e-9, high_from=2e-9, high_to=24e-9, edge=0.5e-9, vdd=1.8):
-    phase = t % period
-    rise = np.clip((phase - high_from) / edge, 0, 1)
-    fall = np.clip((high_to - phase) / edge, 0, 1)
-    return vdd * np.minimum(rise, fall)
-
-
-def adc_file(path, vout, period=50e-9, gain=-0.95, t=T, hold=(3e-9, 5.6e-9)):
-    """adc.dat of an ideal ADC model that holds gain x vout(fall) over `hold` after each fall of smp (the reset of the
-    harness's model starts near 5.9 ns at a 20 MHz clock), with its reference copy on the 0.25 V peak 100 kHz signal
-    of the harness. The held value is interpolated on the 0.5 ns grid, which costs the 4 MHz tone 2e-4 dB."""
-    smp = smp_wave(t, period)
-    falls = crossings(t, smp, 0.9, rising=False)
-
-    def held(signal):
-        plates = np.zeros_like(t)
-        for edge in falls:
-            plates[(t >= edge + hold[0]) & (t < edge + hold[1])] = gain * np.interp(edge, t, signal)
-        return plates
-
-    known = 0.25 * np.sin(2 * np.pi * 1e5 * t)
-    main, reference = held(vout), held(known)
-    columns = {"time": t, "v(adcbp)": 0.9 + main / 2, "v(adcbn)": 0.9 - main / 2,
-               "v(adcrbp)": 0.9 + reference / 2, "v(adcrbn)": 0.9 - reference / 2,
-               "v(adcrefp)": 0.9 + known / 2, "v(adcrefn)": 0.9 - known / 2, "v(smp)": smp,
-               "v(outp)": 0.9 + vout / 2, "v(outn)": 0.9 - vout / 2}
-    with open(path, "w") as stream:
-        stream.write(" " + " ".join(columns) + "\n")
-        np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.12e")
-    return str(path)
 
 
 def three_tones(a200, a1m, a4m, t=T):
@@ -80,7 +52,7 @@ def test_attenuation_keeps_its_sign(tmp_path):
     assert found["gain_200k_db"] == pytest.approx(20 * math.log10(0.005), abs=1e-4)
 
 
-@pytest.mark.parametrize("hold", [(3e-9, 4.8e-9), (4.2e-9, 20e-9)])
+@pytest.mark.parametrize("hold", [(3e-9, 6.3e-9), (5.7e-9, 20e-9)])
 def test_refuses_plates_that_move_near_the_read(tmp_path, hold):
     # a reset that starts 0.3 ns after the read, or top plates that reach vcm 0.3 ns before it
     path = adc_file(tmp_path / "adc.dat", three_tones(0.05, 0.0354, 0.0005), hold=hold)
@@ -89,9 +61,10 @@ def test_refuses_plates_that_move_near_the_read(tmp_path, hold):
 
 
 def test_other_modes_keep_their_read(tmp_path):
-    # the 10 MHz modes still read at 6 ns: with plates that hold only until 5.6 ns they have no ADC gain
+    # the 10 MHz modes read at 6 ns too: with plates that hold only until 5.6 ns they have no ADC gain
     t = np.arange(0, 16.1e-6, 0.5e-9)
-    path = adc_file(tmp_path / "adc.dat", 0.05 * np.sin(2 * np.pi * 1e5 * t), period=100e-9, t=t)
+    path = adc_file(tmp_path / "adc.dat", 0.05 * np.sin(2 * np.pi * 1e5 * t), period=100e-9, t=t,
+                    hold=(3e-9, 5.6e-9))
     with pytest.raises(MeasureError):
         post_adc().figures("response", path)
     path = adc_file(tmp_path / "adc.dat", 0.05 * np.sin(2 * np.pi * 1e5 * t) + 0.001 * np.sin(2 * np.pi * 2e6 * t),

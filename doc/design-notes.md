@@ -267,8 +267,9 @@ bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit 
     design review's row D1, from the filter's difference equations driven with the bench's code sequence). Fix: Ca
     from 123.2 to 132.9 fF (W = L = 8.00 um, a = 0.179 instead of 0.168), 6.4 % more step: about 40.8 mV at ff_cold
     as the bench reads it, and a largest step of about 1.44 mV at ss_hot, under dac_step's 1.5 mV. The review asked
-    first for the bench's windows to wait 4.5 us after each step; that adds about 5 us to the longest run of CI, so
-    it is left for the next round (D2). The CI run named in the README gives the figures of the fix.
+    first for the bench's windows to wait 4.5 us after each step (its row D2); they came in the next round, paid for
+    by dacstep's largest time step of 5 ns, and read range_hi 0.83 mV higher at tt (42.48 mV, hand run). The CI run
+    named in the README gives the figures of both.
 
 ## The real-number model (model/korund_ladder_model.sv, benches/model_run.py)
 
@@ -350,8 +351,15 @@ We add no mode pin and no second prefilter, since the 20 MHz rows are stretch ro
     that read.
     In the clean-clone CI run of a7a5786 the clk20 run at ss_cold gave no value: the post refused it because the
     ADC model's reference copy missed its known signal by 9.4 mV rms. The benches' ADC model (benches/harness.inc)
-    starts its reset from a delay sized for 10 MHz; at 20 MHz that reset reaches the read. Its fix is a reset delay
-    that the deck sets, not yet made.
+    starts its reset from a delay sized for 10 MHz; at 20 MHz the delay's RC never empties within smp's high time,
+    so the reset comes early, and at ss_cold it reached the read. Fix: the delay's node is a port of the ADC model and
+    its resistor a parameter; clk20.sp empties the node while smp is high and sets 60 kohm, so the reset starts 10 to
+    17 ns after the fall at every corner (the ADC model alone at tt, ss_cold and ff_cold), and the plates are read at
+    6 ns as at 10 MHz. clk20 at ss_cold then reads -6.469 dB and 41.17 dB, at tt -6.399 dB against -6.397 dB read at
+    4.5 ns (`signoff sim signoff/korund.toml clk20 --corner tt,ss_cold`). A first try emptied the node at every clock:
+    at 10 MHz it moved tone's thd at tt from -83.04 to -79.35 dB and the ADC model's own from -85.0 to -89.6 dB, whose
+    distortion lies near the figure, so the 10 MHz netlists are left as they were (tone at tt after the fix: -83.036
+    dB, as in the CI run).
 
 ## CI time
 
@@ -373,6 +381,15 @@ Attempts, each measured:
    CPU-minutes a sample, note 49), 0.5 us windows placed from the settling trace, and a 5 ns print step there.
 3. Runs of printed rows cut: the comparator's noise a strobe (a printed row) is judged at tt only, which drops three
    whole trim runs (25 minutes of wall time in the run above).
+
+4. ngspice's KLU solver in place of Sparse 1.3 for every whole-macro deck (benches/harness_core.inc) and in integ and
+   stability: startup_en at tt 2.8 to 2.2 minutes, integ 4.3 to 3.9, each figure equal to five digits; tone at tt
+   gave the CI run's figures (thd -83.036 dB). `.noise` does not run with KLU, so the noise decks keep Sparse 1.3.
+5. dacstep's print step, which is also ngspice's largest step, from 0.5 to 5 ns: 8.2 to 5.1 minutes at tt, each
+   figure within 0.008 mV, and within 0.002 mV of the CI run at ss_hot and ff_cold. The same step on tone moved the
+   ADC model's thd by 4.5 dB and the outputs' by 2 dB at tt, more than a tenth of adc_model_thd's margin at ss_cold,
+   and saved 14 %, so tone keeps 0.5 ns; the other decks were left at 0.5 ns. What dacstep saved then paid for its
+   windows 4.5 us after each step (review D2), a run of 26.7 us instead of 16.5.
 
 What would meet it. About 700 core-minutes have to come down to 200, so no trimming of records will do; the count of
 whole-macro runs with the extracted integ1 must fall from about fifty to about fifteen. The levers left are the DAC's
