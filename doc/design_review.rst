@@ -26,19 +26,19 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        reset code 32; the LSB later raised for the range (L6).
      - ``dacstep`` (rows dac_step_lo, dac_step_hi) at every corner; ``trimdac`` (dac_dnl, 20 seeds); ``trim``
        (offset_trimmed, 20 seeds); ``drift`` (offset_drift).
-     - CI run: dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met); dac_dnl 0.9535 to 1.004 (met); offset_trimmed -0.02239 to 1.367 mV (met); offset_drift 0.9014 to 1.225 mV (met).
+     - CI run: dac_step_lo 1.345 to 1.399 mV (met); dac_step_hi 1.345 to 1.397 mV (met); dac_dnl 0.9535 to 1.004 (met); offset_trimmed -0.02266 to 1.364 mV (met); offset_drift 0.9014 to 1.224 mV (met).
    * - R2
      - Phase margin planned in the transfer phase, where the hold phase is the worse loop.
      - high
      - The least margin of both phases with real loads; every other loop printed beside it.
      - ``loop`` (ota_pm); ``stability`` (integ2, integ3, CM loops, bias loops, charge-step overshoot).
-     - CI run: ota_pm 73.44 to 75.63 deg (met); integ23_pm 74.51 to 79.41 deg (met); charge_step_os 0.0001351 to 0.0005654 % (met); cm_kick 0.3768 to 3.403 % (met); cm_recovery 2.589 to 2.731 periods (met); bias_loops 2.611 to 7.06 % (met).
+     - CI run: ota_pm 73.44 to 75.63 deg (met); integ23_pm 74.51 to 79.41 deg (met); charge_step_os 0.0001351 to 0.0005655 % (met); cm_kick 0.3768 to 3.403 % (met); cm_recovery 2.588 to 2.731 periods (met); bias_loops 2.611 to 7.06 % (met).
    * - R3
      - The AC loop bench had no DC operating point.
      - medium
      - Bench-only bleeds; the frozen operating point compared with the clocked one within 10 mV.
      - ``loop`` (loop_op); ``stability`` (its own op_err_mv); tests of post_loop.
-     - CI run: loop_op 3.766 to 4.118 mV (met); stability_op 3.843 to 4.124 mV (met).
+     - CI run: loop_op 3.766 to 4.118 mV (met); stability_op 3.844 to 4.124 mV (met).
    * - R4
      - Transmission gates at 0.9 V do not conduct at ss_cold; the input pair's headroom.
      - high
@@ -58,7 +58,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - The final value from a transfer phase held 1 us; no settling time unless the step is within 1 % of the
        capacitor-ratio prediction (L2).
      - ``integ``; tests of measure.settle (flat, stuck, swapped, kicked, NaN).
-     - CI run: settling 13.76 to 28.39 ns (met); integ_step_ratio -0.5939 to -0.4878 % (met).
+     - CI run: settling 13.75 to 28.39 ns (met); integ_step_ratio -0.594 to -0.4878 % (met).
    * - R7
      - The ADC's sampling instant was not at the macro's ports.
      - high
@@ -73,14 +73,14 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        real-number model's seeded noise. The capacitors stay as they are: 66 dB would cost about 7.2 mW.
      - ``model`` (sndr_model, the model's own SNDR on a long 100 kHz record; noise_check_ratio); tests of the
        budget.
-     - CI run: sndr_model 63.13 to 65.42 dB (stretch, unmet at tt, ss_hot, ss_cold, ff_cold).
+     - CI run: sndr_model 63.13 to 65.43 dB (stretch, unmet at tt, ss_hot, ss_cold, ff_cold).
    * - R9
      - CI time had no budget; the estimate was about 300 core-minutes.
      - medium
      - A time table per bench from the CI run; levers taken where a figure moves by less than a tenth of its
        margin.
      - doc/bench-times.md from the CI run.
-     - Unmet: 749 core-minutes and 119 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
+     - Unmet: 350 core-minutes and 58.5 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
    * - R10
      - A 20 MHz clock keeps the SC ratios but not the prefilter: its loading doubles to 3.1 % at tt and 4.0 % at
        ss_hot, and the 200 kHz gain reads -6.397 and -6.492 dB against -6.32 dB.
@@ -89,17 +89,20 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        reads -6.284 dB at ss_hot with the clk20 deck, and waits for its own review. Settling in the 22 ns window is
        not the cause (what integ2 samples is within 0.07 % at ss_hot). At 20 MHz clk20.sp sets the ADC model's
        reset delay (10 to 17 ns after smp falls at every corner), and the plates are read at 6 ns, as at 10 MHz.
-     - ``clk20`` at tt and ss_hot; the integ bench at a 50 ns clock by hand; the clk20 deck with that prefilter at
-       ss_hot; tests of post_adc's clk20 mode.
-     - clk20_gain -6.397 and -6.492 dB (missed, stretch); clk20_atten 39.24 and 41.27 dB (met); -6.284 dB with the
-       proposed prefilter.
+     - ``clk20`` at every corner (CI run); the integ bench at a 50 ns clock by hand; the clk20 deck with that
+       prefilter at ss_hot; tests of post_adc's clk20 mode.
+     - CI run: clk20_gain -6.399, -6.492, -6.469 and -6.333 dB at tt, ss_hot, ss_cold and ff_cold (missed, stretch);
+       clk20_atten 37.67 to 41.28 dB (met). -6.284 dB at ss_hot with the proposed prefilter (what-if run).
    * - S1
      - The fused code's offset over temperature and supply was not shown.
      - high
      - A drift bench: each seed trimmed at 27 C and 1.8 V with the corner's process, the code held at the
        corner's supply and temperature; a drift budget in the design notes.
-     - ``drift`` (offset_drift, two seeds at ss_hot, ss_cold, ff_cold).
-     - CI run: offset_drift 0.9014 to 1.225 mV (met).
+     - ``drift`` (offset_drift, two seeds at ss_hot, ss_cold, ff_cold); ``make drift-seeds`` (20 seeds at each,
+       doc/hand-runs.md).
+     - CI run: offset_drift 0.9014 to 1.225 mV (met); 20 seeds: all 60 within 2 mV, worst 1.73 mV at ss_cold. The
+       trimmed offset moves by 9.4 % of the offset before trim at ss_cold, more than the drift share of the budget
+       for offsets over 2.7 mV (design notes, note 56).
    * - S2
      - The ADC could sample after the output's valid phase.
      - high
@@ -111,7 +114,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - high
      - Vr = vcm/2 from buffered references; the array attenuated by a series capacitor; LSB raised (L6).
      - ``dacstep`` (dac_range_lo, dac_range_hi gate at 40 mV); ``trimdac`` (lsb, carries).
-     - CI run: dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met).
+     - CI run: dac_range_lo 43.01 to 44.61 mV (met); dac_range_hi 41.65 to 43.22 mV (met).
    * - L1
      - THD at ff_cold was made by the ADC model's read (charge of the top-plate gate), not by the filter.
      - high
@@ -119,13 +122,13 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        plates at vcm, over the gain of a second copy of the model that samples a known signal.
      - ``tone`` at every corner (thd_db from the samples, thd_out_db from the outputs 1 ns before smp falls);
        the ADC model alone at ff_cold.
-     - CI run: thd -83.04 to -77.4 dB (met); adc_model_thd -106.2 to -76.29 dB (met).
+     - CI run: thd -83.04 to -77.4 dB (met); adc_model_thd -105.9 to -76.29 dB (met).
    * - L2
      - The integrator step's initial value was read inside a kick (+4.45 % at ff_cold).
      - medium
      - Initial value read 1 ns before ph1e falls; guard tightened to 1 %.
      - ``integ`` at every corner; a unit test with a kick at ph1's fall.
-     - CI run: integ_step_ratio -0.5939 to -0.4878 % (met).
+     - CI run: integ_step_ratio -0.594 to -0.4878 % (met).
    * - L3
      - The start-up row passed a bias that starts and collapses.
      - high
@@ -146,19 +149,19 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        per-strobe noise sized from .noise of the comparator, three windows (32 cal low, 32 cal high, 33 cal
        high), each decision the majority of nine strobes in the controller.
      - ``trim`` (20 seeds); ``make trim-transistor`` on seeds 1 and 2 beside the model's codes.
-     - CI run: offset_trimmed -0.02239 to 1.367 mV (met); cmp_noise 0.2184 mV (printed); cmp_offset_sigma 4.414 mV (met). make trim-transistor on seeds 1 and 2 beside the model's codes: doc/hand-runs.md.
+     - CI run: offset_trimmed -0.02266 to 1.364 mV (met); cmp_noise 0.2184 mV (printed); cmp_offset_sigma 4.414 mV (met). make trim-transistor on seeds 1 and 2 beside the model's codes: doc/hand-runs.md.
    * - L6
      - The trim DAC could not reach +/-40 mV (36.7 mV at ff_cold).
      - high
      - The attenuating capacitor from 107.5 to 123.2 fF: LSB 1.12 times larger.
      - ``dacstep`` (dac_range_lo, dac_range_hi at least 40 mV, steps 1.0 to 1.5 mV) at every corner.
-     - CI run: dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met); dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met).
+     - CI run: dac_range_lo 43.01 to 44.61 mV (met); dac_range_hi 41.65 to 43.22 mV (met); dac_step_lo 1.345 to 1.399 mV (met); dac_step_hi 1.345 to 1.397 mV (met).
    * - L7
      - The comparator's reset kick reached V3 while integ2's C9 sampled it (the strobe ended on smp).
      - medium
      - The strobe is ph1 and cmp_clk, so it ends after ph1e has fallen.
      - ``trim`` (its cal windows run with the comparator strobing every period).
-     - CI run: offset_trimmed -0.02239 to 1.367 mV (met).
+     - CI run: offset_trimmed -0.02266 to 1.364 mV (met).
    * - L8
      - m= alone gave the MIM arrays and gates one unit's mismatch sigma.
      - medium
@@ -177,7 +180,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - medium
      - Tests for every function named, in tests/ with inputs in tests/cases/.
      - ``make unit``.
-     - 195 tests passed in the CI run (make unit).
+     - 201 tests passed in the CI run (make unit).
    * - L11
      - The transistor response strayed from the ideal of its own capacitors by up to 0.8 dB at 2 MHz.
      - medium
@@ -196,7 +199,7 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        ss_hot without the term, about 1.44 mV with it, and 40.8 mV at ff_cold as ``dacstep`` reads it. The
        extraction is signoff's and is not changed; the bias is written down in the design notes (notes 51, 53).
      - ``dacstep`` (dac_step_lo, dac_step_hi, dac_range_lo, dac_range_hi) at every corner in the CI run.
-     - CI run: dac_step_lo 1.38 to 1.434 mV (met); dac_step_hi 1.345 to 1.399 mV (met); dac_range_lo 42.63 to 44.23 mV (met); dac_range_hi 40.83 to 42.39 mV (met).
+     - CI run: dac_step_lo 1.345 to 1.399 mV (met); dac_step_hi 1.345 to 1.397 mV (met); dac_range_lo 43.01 to 44.61 mV (met); dac_range_hi 41.65 to 43.22 mV (met).
    * - D2
      - ``dacstep`` reads its range windows 2.2 us after an 80 mV step while the filter still rings: 30.3 steps for
        31 at the code-63 end, and the code-32 window carries the 31-to-32 overshoot (step_lo 2 % high).
@@ -205,8 +208,9 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
        largest time step of 5 ns, taken at the same time, keeps the run about as long as before.
      - ``dacstep`` at tt and ss_hot with the new windows (hand runs), then the CI run; tests of post_dacstep with
        10 mV of ringing for 4.2 us after each step.
-     - At tt step_lo 1.374 mV (1.411 before), step_hi 1.372, range_lo 43.85, range_hi 42.48 mV (41.65 before); at
-       ss_hot 1.399, 1.397, 44.61 and 43.22 mV (hand runs).
+     - CI run: dac_step_lo 1.345 to 1.399 mV, dac_step_hi 1.345 to 1.397 mV, dac_range_lo 43.01 to 44.61 mV,
+       dac_range_hi 41.65 to 43.22 mV (all met). At tt step_lo read 1.411 mV and range_hi 41.65 mV with the old
+       windows, 1.374 and 42.48 mV with the new (hand runs).
    * - D3
      - The trimdac bench's charge tolerance (1e-17 C) reads the 47-to-48 step 11 % high at ff_cold, and its comment
        claimed 0.01 LSB.

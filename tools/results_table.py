@@ -3,7 +3,7 @@
     python3 tools/results_table.py build/signoff/korund/spec/values.csv
 
 One row for each specification row, with its limit, the value at each corner (the range where a row has samples)
-and the figure's source.
+and the figure's source. A stretch row with limits says so after its name, and a value outside its limits is in bold.
 """
 
 import csv
@@ -32,6 +32,12 @@ def load_limits(path):
     return rows
 
 
+def misses(spec, value):
+    """True when value lies outside the row's limits (a row with none misses nothing)."""
+    low, high = spec.get("min"), spec.get("max")
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__, file=sys.stderr)
@@ -55,14 +61,15 @@ def main(argv):
             found = values[name].get(corner)
             if not found:
                 cells.append("")
-            elif len(found) == 1:
-                cells.append(f"{found[0]:.4g}")
             else:
-                cells.append(f"{min(found):.3g} .. {max(found):.3g} ({len(found)})")
+                text = (f"{found[0]:.4g}" if len(found) == 1 else
+                        f"{min(found):.3g} .. {max(found):.3g} ({len(found)})")
+                cells.append(f"**{text}**" if any(misses(spec, x) for x in found) else text)
         bench = spec["figure"].split(".")[0]
         source = ("model" if name in MODEL_FIGURES else FIGURE_SOURCES.get(spec["figure"])
                   or ("schematic" if bench in BLOCK_BENCHES else "schematic, integ1 extracted"))
-        print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+        label = f"{name} (stretch)" if spec.get("stretch") and limit != "printed" else name
+        print(f"| {label} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     return 0
 
 

@@ -36,29 +36,32 @@ schematic) keeps input near the clock from aliasing.
 
 ## Results
 
-The table gives every row of the specification at every corner from the clean-clone CI run of 2026-12-25 01:56 UTC (commit a7a5786) (`make test`,
-120 minutes on 8 cores, 748 core-minutes), which ended in SIGNOFF PASS for signoff/korund.toml and SIGNOFF PASS for signoff/integ1.toml. Each figure names its
-source. "Schematic" means every block as kit transistors with their junction areas and estimated wire loads;
-"integ1 extracted" means that the bench simulates integ1 as drawn in Magic and extracted with its capacitances
-(signoff/integ1.toml holds its DRC, LVS and extracted settling); "model" means the real-number model, or the trim's
-search on the model with each sample's offsets and LSB from transistor runs. Mismatch rows carry 20 fixed seeds at
-tt (least .. most, with the count). Noise is an estimate from `.noise`. Stretch rows are printed and gate nothing;
-the rows and parts still open are listed in `signoff/pending` with their best figures.
+The table gives every row of the specification at every corner from the clean-clone CI run of 2026-12-25 07:29 UTC
+(commit 68cf8fc; `make test`, 58.5 minutes on 8 cores, 350 core-minutes), which ended in SIGNOFF PASS for
+signoff/korund.toml and SIGNOFF PASS for signoff/integ1.toml. Each figure names its source. "Schematic" means every
+block as kit transistors with their junction areas and estimated wire loads; "integ1 extracted" means that the bench
+simulates integ1 as drawn in Magic and extracted with its capacitances (signoff/integ1.toml holds its DRC, LVS and
+extracted settling); "model" means the real-number model, or the trim's search on the model with each sample's
+offsets and LSB from transistor runs. Mismatch rows carry 20 fixed seeds at tt (least .. most, with the count).
+Noise is an estimate from `.noise`. Stretch rows are printed and gate nothing, and a value in bold misses its limit; the rows
+and parts still open are listed in `signoff/pending` with their best figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
 | function_tt | -6.32 to -5.72 dB | -6.231 |  |  |  | schematic, integ1 extracted |
 | gain_100k | -6.32 to -5.72 dB | -6.231 | -6.27 | -6.243 | -6.202 | schematic, integ1 extracted |
 | atten_2m | >= 32 dB | 36 | 36.92 | 36.69 | 35.32 | schematic, integ1 extracted |
-| thd | <= -60 dB | -83.04 | -77.4 | -80.2 | -81.67 | schematic, integ1 extracted |
+| thd | <= -60 dB | -83.04 | -77.4 | -80.2 | -82 | schematic, integ1 extracted |
 | power | <= 6 mW | 3.344 |  |  |  | schematic, integ1 extracted |
-| settling | <= 45 ns | 19.71 | 28.03 | 28.39 | 13.76 | schematic, integ1 extracted |
+| settling | <= 45 ns | 19.71 | 28.03 | 28.39 | 13.75 | schematic, integ1 extracted |
 | ota_pm | >= 60 deg | 74.28 | 73.98 | 75.63 | 73.44 | schematic, integ1 extracted |
 | startup | <= 10 us | 0.7557 | 0.8776 | 1.425 | 0.6891 | schematic, integ1 extracted |
-| offset_trimmed | -2 to 2 mV | -0.0224 .. 1.37 (20) |  |  |  | model |
+| offset_trimmed | -2 to 2 mV | -0.0227 .. 1.36 (20) |  |  |  | model |
 | offset_untrimmed | printed mV | -4.19 .. 4.49 (20) |  |  |  | schematic, integ1 extracted |
-| model_gain_500k | -0.2 to 0.2 dB | 0.03633 | 0.05825 | 0.04956 | 0.0199 | model against schematic, integ1 extracted |
-| sndr_model | >= 66 dB | 63.98 | 63.13 | 65.42 | 65.01 | model, noise an estimate from .noise |
+| model_gain_500k | -0.2 to 0.2 dB | 0.03643 | 0.05834 | 0.04943 | 0.01999 | model against schematic, integ1 extracted |
+| sndr_model (stretch) | >= 66 dB | **63.98** | **63.13** | **65.43** | **65.01** | model, noise an estimate from .noise |
+| clk20_gain (stretch) | -6.32 to -5.72 dB | **-6.399** | **-6.492** | **-6.469** | **-6.333** | schematic, integ1 extracted |
+| clk20_atten (stretch) | >= 32 dB | 39.23 | 41.28 | 41.17 | 37.67 | schematic, integ1 extracted |
 | trim_logic | <= 0  | 0 |  |  |  | model (logic) |
 | reset_x | <= 0  | 0 |  |  |  | logic |
 | flow_drc | <= 0  | 0 |  |  |  | OpenROAD flow |
@@ -71,32 +74,26 @@ the rows and parts still open are listed in `signoff/pending` with their best fi
 | clk_window | >= 45 ns | 45.54 | 45.01 | 45.15 | 45.98 | schematic |
 | smp_margin | >= 1 ns | 1.619 | 2.052 | 2.385 | 1.209 | schematic |
 | integ_window | >= 45 ns | 47.58 | 46.97 | 47.39 | 48.15 | schematic, integ1 extracted |
-| integ_step_ratio | -1 to 1 % | -0.5391 | -0.5026 | -0.4878 | -0.5939 | schematic, integ1 extracted |
-| adc_model_thd | <= -70 dB | -85 | -79.48 | -76.29 | -106.2 | schematic, integ1 extracted |
+| integ_step_ratio | -1 to 1 % | -0.5391 | -0.5026 | -0.4878 | -0.594 | schematic, integ1 extracted |
+| adc_model_thd | <= -70 dB | -85 | -79.48 | -76.29 | -105.9 | schematic, integ1 extracted |
 | loop_op | <= 10 mV | 3.766 | 4.118 | 3.77 | 3.8 | schematic, integ1 extracted |
 | integ23_pm | >= 60 deg | 76.13 | 76.64 | 79.41 | 74.51 | schematic, integ1 extracted |
-| charge_step_os | <= 10 % | 0.0003619 | 0.0001968 | 0.0001351 | 0.0005654 | schematic, integ1 extracted |
-| cm_kick | <= 10 % | 0.3768 | 1.698 | 3.403 | 0.4093 | schematic, integ1 extracted |
-| cm_recovery | <= 3 periods | 2.633 | 2.731 | 2.721 | 2.589 | schematic, integ1 extracted |
+| charge_step_os | <= 10 % | 0.000362 | 0.0001968 | 0.0001351 | 0.0005655 | schematic, integ1 extracted |
+| cm_kick | <= 10 % | 0.3768 | 1.698 | 3.403 | 0.4094 | schematic, integ1 extracted |
+| cm_recovery | <= 3 periods | 2.632 | 2.731 | 2.721 | 2.588 | schematic, integ1 extracted |
 | bias_loops | <= 10 % | 5.377 | 3.793 | 2.611 | 7.06 | schematic, integ1 extracted |
-| stability_op | <= 10 mV | 3.843 | 4.124 | 3.854 | 3.871 | schematic, integ1 extracted |
-| dac_step_lo | 1 to 1.5 mV | 1.409 | 1.434 | 1.399 | 1.38 | schematic, integ1 extracted |
-| dac_step_hi | 1 to 1.5 mV | 1.376 | 1.399 | 1.382 | 1.345 | schematic, integ1 extracted |
-| dac_range_lo | >= 40 mV | 43.49 | 44.23 | 43.47 | 42.63 | schematic, integ1 extracted |
-| dac_range_hi | >= 40 mV | 41.67 | 42.39 | 41.66 | 40.83 | schematic, integ1 extracted |
+| stability_op | <= 10 mV | 3.844 | 4.124 | 3.853 | 3.871 | schematic, integ1 extracted |
+| dac_step_lo | 1 to 1.5 mV | 1.374 | 1.399 | 1.37 | 1.345 | schematic, integ1 extracted |
+| dac_step_hi | 1 to 1.5 mV | 1.372 | 1.397 | 1.374 | 1.345 | schematic, integ1 extracted |
+| dac_range_lo | >= 40 mV | 43.85 | 44.61 | 43.85 | 43.01 | schematic, integ1 extracted |
+| dac_range_hi | >= 40 mV | 42.48 | 43.22 | 42.48 | 41.65 | schematic, integ1 extracted |
 | dac_dnl | >= 0.5  | 0.954 .. 1 (20) |  |  |  | schematic |
-| offset_drift | -2 to 2 mV |  | 0.901 .. 1.02 (2) | 0.942 .. 1.22 (2) | 0.938 .. 0.975 (2) | schematic, integ1 extracted |
+| offset_drift | -2 to 2 mV |  | 0.901 .. 1.02 (2) | 0.942 .. 1.22 (2) | 0.937 .. 0.975 (2) | schematic, integ1 extracted |
 | cmp_noise | printed mV | 0.2184 |  |  |  | estimate from .noise, schematic |
 | cmp_decide | <= 5 ns | 1.435 | 1.963 | 1.665 | 1.052 | schematic |
 | cmp_offset_sigma | <= 6 mV | 4.414 |  |  |  | schematic |
 | model_gain_100k | -6.32 to -5.72 dB | -6.193 |  |  |  | model |
 | model_atten_2m | >= 32 dB | 36.06 | 36.99 | 36.77 | 35.36 | model |
-| clk20_gain (stretch) | -6.32 to -5.72 dB | **-6.397** | **-6.492** | no value | **-6.332** | schematic, integ1 extracted |
-| clk20_atten (stretch) | >= 32 dB | 39.24 | 41.27 | no value | 37.65 | schematic, integ1 extracted |
-
-The clk20 rows are read from that run's bench logs, since signoff records no value for a row with a corner that
-gave none: at ss_cold the benches' ADC model, whose reset is sized for 10 MHz, missed its own reference signal
-(design notes, note 54).
 
 The datasheet (doc/datasheet.md) gives the pins, normal operation, the trim procedure and the main curves. Runs
 outside CI are in doc/hand-runs.md (the ADC clocked from CLK, the trim on transistors, the drift over more seeds, the

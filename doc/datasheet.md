@@ -84,15 +84,17 @@ of the macro is taken with the outputs loaded by a SAR ADC's input, a 1 pF sampl
 | function_tt | -6.32 to -5.72 dB | -6.231 |  |  |  | schematic, integ1 extracted |
 | gain_100k | -6.32 to -5.72 dB | -6.231 | -6.27 | -6.243 | -6.202 | schematic, integ1 extracted |
 | atten_2m | >= 32 dB | 36 | 36.92 | 36.69 | 35.32 | schematic, integ1 extracted |
-| thd | <= -60 dB | -83.04 | -77.4 | -80.2 | -81.67 | schematic, integ1 extracted |
+| thd | <= -60 dB | -83.04 | -77.4 | -80.2 | -82 | schematic, integ1 extracted |
 | power | <= 6 mW | 3.344 |  |  |  | schematic, integ1 extracted |
-| settling | <= 45 ns | 19.71 | 28.03 | 28.39 | 13.76 | schematic, integ1 extracted |
+| settling | <= 45 ns | 19.71 | 28.03 | 28.39 | 13.75 | schematic, integ1 extracted |
 | ota_pm | >= 60 deg | 74.28 | 73.98 | 75.63 | 73.44 | schematic, integ1 extracted |
 | startup | <= 10 us | 0.7557 | 0.8776 | 1.425 | 0.6891 | schematic, integ1 extracted |
-| offset_trimmed | -2 to 2 mV | -0.0224 .. 1.37 (20) |  |  |  | model |
+| offset_trimmed | -2 to 2 mV | -0.0227 .. 1.36 (20) |  |  |  | model |
 | offset_untrimmed | printed mV | -4.19 .. 4.49 (20) |  |  |  | schematic, integ1 extracted |
-| model_gain_500k | -0.2 to 0.2 dB | 0.03633 | 0.05825 | 0.04956 | 0.0199 | model against schematic, integ1 extracted |
-| sndr_model | >= 66 dB | 63.98 | 63.13 | 65.42 | 65.01 | model, noise an estimate from .noise |
+| model_gain_500k | -0.2 to 0.2 dB | 0.03643 | 0.05834 | 0.04943 | 0.01999 | model against schematic, integ1 extracted |
+| sndr_model (stretch) | >= 66 dB | **63.98** | **63.13** | **65.43** | **65.01** | model, noise an estimate from .noise |
+| clk20_gain (stretch) | -6.32 to -5.72 dB | **-6.399** | **-6.492** | **-6.469** | **-6.333** | schematic, integ1 extracted |
+| clk20_atten (stretch) | >= 32 dB | 39.23 | 41.28 | 41.17 | 37.67 | schematic, integ1 extracted |
 | trim_logic | <= 0  | 0 |  |  |  | model (logic) |
 | reset_x | <= 0  | 0 |  |  |  | logic |
 | flow_drc | <= 0  | 0 |  |  |  | OpenROAD flow |
@@ -105,32 +107,26 @@ of the macro is taken with the outputs loaded by a SAR ADC's input, a 1 pF sampl
 | clk_window | >= 45 ns | 45.54 | 45.01 | 45.15 | 45.98 | schematic |
 | smp_margin | >= 1 ns | 1.619 | 2.052 | 2.385 | 1.209 | schematic |
 | integ_window | >= 45 ns | 47.58 | 46.97 | 47.39 | 48.15 | schematic, integ1 extracted |
-| integ_step_ratio | -1 to 1 % | -0.5391 | -0.5026 | -0.4878 | -0.5939 | schematic, integ1 extracted |
-| adc_model_thd | <= -70 dB | -85 | -79.48 | -76.29 | -106.2 | schematic, integ1 extracted |
+| integ_step_ratio | -1 to 1 % | -0.5391 | -0.5026 | -0.4878 | -0.594 | schematic, integ1 extracted |
+| adc_model_thd | <= -70 dB | -85 | -79.48 | -76.29 | -105.9 | schematic, integ1 extracted |
 | loop_op | <= 10 mV | 3.766 | 4.118 | 3.77 | 3.8 | schematic, integ1 extracted |
 | integ23_pm | >= 60 deg | 76.13 | 76.64 | 79.41 | 74.51 | schematic, integ1 extracted |
-| charge_step_os | <= 10 % | 0.0003619 | 0.0001968 | 0.0001351 | 0.0005654 | schematic, integ1 extracted |
-| cm_kick | <= 10 % | 0.3768 | 1.698 | 3.403 | 0.4093 | schematic, integ1 extracted |
-| cm_recovery | <= 3 periods | 2.633 | 2.731 | 2.721 | 2.589 | schematic, integ1 extracted |
+| charge_step_os | <= 10 % | 0.000362 | 0.0001968 | 0.0001351 | 0.0005655 | schematic, integ1 extracted |
+| cm_kick | <= 10 % | 0.3768 | 1.698 | 3.403 | 0.4094 | schematic, integ1 extracted |
+| cm_recovery | <= 3 periods | 2.632 | 2.731 | 2.721 | 2.588 | schematic, integ1 extracted |
 | bias_loops | <= 10 % | 5.377 | 3.793 | 2.611 | 7.06 | schematic, integ1 extracted |
-| stability_op | <= 10 mV | 3.843 | 4.124 | 3.854 | 3.871 | schematic, integ1 extracted |
-| dac_step_lo | 1 to 1.5 mV | 1.409 | 1.434 | 1.399 | 1.38 | schematic, integ1 extracted |
-| dac_step_hi | 1 to 1.5 mV | 1.376 | 1.399 | 1.382 | 1.345 | schematic, integ1 extracted |
-| dac_range_lo | >= 40 mV | 43.49 | 44.23 | 43.47 | 42.63 | schematic, integ1 extracted |
-| dac_range_hi | >= 40 mV | 41.67 | 42.39 | 41.66 | 40.83 | schematic, integ1 extracted |
+| stability_op | <= 10 mV | 3.844 | 4.124 | 3.853 | 3.871 | schematic, integ1 extracted |
+| dac_step_lo | 1 to 1.5 mV | 1.374 | 1.399 | 1.37 | 1.345 | schematic, integ1 extracted |
+| dac_step_hi | 1 to 1.5 mV | 1.372 | 1.397 | 1.374 | 1.345 | schematic, integ1 extracted |
+| dac_range_lo | >= 40 mV | 43.85 | 44.61 | 43.85 | 43.01 | schematic, integ1 extracted |
+| dac_range_hi | >= 40 mV | 42.48 | 43.22 | 42.48 | 41.65 | schematic, integ1 extracted |
 | dac_dnl | >= 0.5  | 0.954 .. 1 (20) |  |  |  | schematic |
-| offset_drift | -2 to 2 mV |  | 0.901 .. 1.02 (2) | 0.942 .. 1.22 (2) | 0.938 .. 0.975 (2) | schematic, integ1 extracted |
+| offset_drift | -2 to 2 mV |  | 0.901 .. 1.02 (2) | 0.942 .. 1.22 (2) | 0.937 .. 0.975 (2) | schematic, integ1 extracted |
 | cmp_noise | printed mV | 0.2184 |  |  |  | estimate from .noise, schematic |
 | cmp_decide | <= 5 ns | 1.435 | 1.963 | 1.665 | 1.052 | schematic |
 | cmp_offset_sigma | <= 6 mV | 4.414 |  |  |  | schematic |
 | model_gain_100k | -6.32 to -5.72 dB | -6.193 |  |  |  | model |
 | model_atten_2m | >= 32 dB | 36.06 | 36.99 | 36.77 | 35.36 | model |
-| clk20_gain (stretch) | -6.32 to -5.72 dB | **-6.397** | **-6.492** | no value | **-6.332** | schematic, integ1 extracted |
-| clk20_atten (stretch) | >= 32 dB | 39.24 | 41.27 | no value | 37.65 | schematic, integ1 extracted |
-
-The clk20 rows are read from that run's bench logs, since signoff records no value for a row with a corner that
-gave none: at ss_cold the benches' ADC model, whose reset is sized for 10 MHz, missed its own reference signal
-(design notes, note 54).
 
 Each row's source says how its figure was made. Schematic means every block as kit transistors with junction areas
 and estimated wire loads, which is how the block benches (switches, clock phases, comparator, trim DAC) run. The
@@ -142,9 +138,12 @@ offset_trimmed is a model figure. The trim bench measures each sample's offsets,
 transistors and runs the successive-approximation search on the model (benches/trim_run.py), because the search on
 transistors takes about 35 CPU-minutes a sample. Mismatch rows hold 20 fixed seeds at tt, where the table gives the
 range and the number of samples. The drift row holds two seeds at each of the other corners, with the code trimmed
-at 27 C and 1.8 V. Rows marked stretch are printed and gate nothing.
+at 27 C and 1.8 V; 20 seeds at each (a hand run, doc/hand-runs.md) all lie within 2 mV, the worst at 1.73 mV at
+ss_cold. Rows marked stretch are printed and gate nothing; a value in bold misses its limit.
 
-The table comes from the clean-clone CI run of 2026-12-25 01:56 UTC (commit a7a5786): SIGNOFF PASS for signoff/korund.toml and SIGNOFF PASS for signoff/integ1.toml. The rows and parts still open, each with its best figure and reason, are in signoff/pending.
+The table comes from the clean-clone CI run of 2026-12-25 07:29 UTC (commit 68cf8fc): SIGNOFF PASS for
+signoff/korund.toml and SIGNOFF PASS for signoff/integ1.toml. The rows and parts still open, each with its best
+figure and reason, are in signoff/pending.
 
 ## Offset trim
 
@@ -177,6 +176,8 @@ appears with opposite signs in the two codes and cancels in their mean.
 
 The majority of nine strobes divides the comparator's noise by about 2.4, and the row cmp_noise gives that noise for
 one strobe. The fused code is held at every corner, and the row offset_drift gives the offset that it leaves there.
+The trim cancels the offset at 27 C only: at -40 C the trimmed offset moves by about 9 % of the offset before trim
+(slow corner, 1.71 V; 4 % at the fast corner), so a part with a large offset before trim keeps less margin when cold.
 
 | port | direction | width | function |
 |---|---|---|---|
@@ -228,8 +229,8 @@ power budget's split that is about 6.9 to 7.2 mW against the specification's 6 m
 
 ## Curves
 
-The plots below come from the clean-clone CI run of 24 December 2026 (`.ci/run` on a clone of commit c86256d),
-except the layout, which is the drawing itself. Each script takes that run's folder
+The plots below come from the clean-clone CI run of 2026-12-25 07:29 UTC (`.ci/run` on a clone of commit 68cf8fc),
+the run of the results table, except the layout, which is the drawing itself. Each script takes that run's folder
 (build/signoff/korund) and writes its PNG, for example `python3 tools/plot_response.py build/signoff/korund
 doc/plots/response.png`.
 

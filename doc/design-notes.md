@@ -229,13 +229,28 @@ The trimmed offset must stay within +/-2 mV at every corner with the code found 
 | Quantisation | 1.42 mV | the rounded mean of two 6-bit searches leaves at most one LSB of the trim at 27 C, at most 1.42 mV settled over the process corners (the slow MIM corner) with the attenuating capacitor of note 51 |
 | DAC gain drift | 0.03 mV per code from 32 | the LSB moves -2.2 % to +1.7 % from tt over the corners (`dacstep`), so a code of 32 + k moves the output by up to 0.03 k mV at a held code: 0.13 mV at 4 codes (a 6 mV filter offset) |
 | Comparator noise | 0.27 mV | three times 0.09 mV, the noise of one decision (majority of nine strobes of 0.218 mV rms each, `trim`, estimate from .noise) |
-| Drift | 0.18 mV | what is left for the offset's change with supply and temperature at a held code |
+| Drift | 0.18 mV | what is left for the offset's change with supply and temperature at a held code; measured over 20 seeds, 0.094 of the offset before trim at ss_cold (note 56) |
 
 The shares hold for filter offsets up to 6 mV before trim (the 20 seeds reach 4.5 mV). A larger offset ends on a
 code far from 32, and the DAC's gain drift then grows past its share: a +20.8 mV offset trimmed to code 46 moves
 by 0.42 mV at ff_cold at its held code, so such a part can leave 2 mV at the corners. The comparator's own offset
 cancels in the mean of the straight and swapped searches and takes no share. The drift
 bench reads the last line directly (drift_mv): 0.001 mV for the nominal circuit at ff_cold, schematic.
+
+56. **The trimmed offset moves with the offset before trim at the cold corners.** Symptom: in `make drift-seeds`
+    (doc/hand-runs.md) the change from the trimmed offset at 27 C reached -0.56 mV at ss_cold (seed 11) and -0.23 mV
+    at ff_cold, against the drift share of 0.18 mV, which the nominal circuit had set (0.001 mV). Cause: the change
+    follows each seed's offset before trim: 9.4 % of it at ss_cold, 4.1 % at ff_cold, 0.8 % at ss_hot (straight-line
+    fits over the 20 seeds, correlation 0.89 and 0.90 at the cold corners). The DAC's step moves only about 1.5 % from
+    ss at 27 C to ss_cold (1.40 mV in the trim bench's room runs, less its 3 % overshoot, against 1.38 mV in
+    `dacstep`), so it is the mismatch offset itself that grows at -40 C and 1.71 V; the trim cancels it at 27 C only.
+    Consequence: with every share at its worst, the budget holds at ss_cold for offsets before trim up to about 2.7 mV
+    (1.42 + 0.27 mV, and 0.03 mV a code plus 0.094 of the offset within the 0.31 mV left). The 20 seeds reach 4.5 mV;
+    all 60 samples end within 2 mV (worst 1.73 mV), because quantisation and noise seldom take their whole shares
+    together, but a part with a 4.5 mV offset at the worst of quantisation would read about 2.2 mV at ss_cold. Fix:
+    none in this landing, and offset_drift is met by every sample run (two a corner in CI, 20 by hand). What would
+    close it is a smaller offset before trim (larger input switches and pairs) or a finer step (a seventh bit halves
+    the quantisation share), each a change of the architecture for its own review.
 
 ## Crossings
 
@@ -364,15 +379,16 @@ We add no mode pin and no second prefilter, since the 20 MHz rows are stretch ro
 ## CI time
 
 The specification's budget for CI is 200 core-minutes in all, 30 minutes on 8 cores. It is not met. The clean-clone
-run of 2026-12-24 (23:14, before the model, the logic benches, the flow and the 20 MHz bench) took 701 CPU-minutes
-and 108.5 minutes on 8 cores (`time .ci/run`); the benches added since add about 150 core-minutes by their hand
-runs (doc/bench-times.md).
+run of 2026-12-25 07:29 UTC (commit 68cf8fc, everything in it) took 350 core-minutes and 58.5 minutes on 8 cores
+(`time .ci/run`); the one before it (commit a7a5786) took 748 and 120, partly because other simulations shared the
+machine then (doc/bench-times.md gives both, bench by bench).
 
 Where it goes. Every bench that holds integ1 simulates its extracted netlist, 766 more capacitors than the schematic,
 and that alone more than doubles a run: `integ` at tt took 160 CPU-seconds with the schematic integ1 and 379 with the
 extracted one (`signoff sim signoff/korund.toml integ --corner tt`, with and without `--schematic`). The whole-macro
-runs at ff_cold take twice as long again as at the other corners (36 minutes for `tone`), and they end the run.
-The twenty trim samples, the six drift samples and the four `dacstep` runs add about 300 core-minutes.
+runs at ff_cold take twice as long again as at the other corners (15 minutes for `tone` in the last run, 6.4 at tt),
+and they end the run. The twenty trim samples, the six drift samples and the four `dacstep` runs take 140 of the 332
+core-minutes of that run's benches.
 
 Attempts, each measured:
 1. Fewer devices where the macro's time goes: the clock generator from 208 to 89 MOS devices and the trim DAC from
@@ -380,8 +396,7 @@ Attempts, each measured:
 2. Shorter records: the trim's search on the model with the offsets and LSB from a short transistor run (35 to 4.5
    CPU-minutes a sample, note 49), 0.5 us windows placed from the settling trace, and a 5 ns print step there.
 3. Runs of printed rows cut: the comparator's noise a strobe (a printed row) is judged at tt only, which drops three
-   whole trim runs (25 minutes of wall time in the run above).
-
+   whole trim runs (25 minutes of wall time in the run of 2026-12-24).
 4. ngspice's KLU solver in place of Sparse 1.3 for every whole-macro deck (benches/harness_core.inc) and in integ and
    stability: startup_en at tt 2.8 to 2.2 minutes, integ 4.3 to 3.9, each figure equal to five digits; tone at tt
    gave the CI run's figures (thd -83.036 dB). `.noise` does not run with KLU, so the noise decks keep Sparse 1.3.
@@ -391,9 +406,12 @@ Attempts, each measured:
    and saved 14 %, so tone keeps 0.5 ns; the other decks were left at 0.5 ns. What dacstep saved then paid for its
    windows 4.5 us after each step (review D2), a run of 26.7 us instead of 16.5.
 
-What would meet it. About 700 core-minutes have to come down to 200, so no trimming of records will do; the count of
-whole-macro runs with the extracted integ1 must fall from about fifty to about fifteen. The levers left are the DAC's
-steps and range ends read inside the trim and drift runs instead of `dacstep` (about 65 core-minutes), the drift
-samples at one corner with the other two taken from their sensitivity, and the 100 kHz and 500 kHz tones in one
-record. Each changes what a locked row reads and needs its own check that the figure moves
-by less than a tenth of its margin, so the row stays open with its best figure in signoff/pending.
+What would meet it. The 332 core-minutes of the last run's benches have to come down to about 180 (the rest is the
+build, the unit tests and integ1's own configuration), and its longest runs, dacstep and tone at ff_cold (20 and 15
+minutes) and the faults after the spec (4 minutes), set its 58.5 minutes. The twenty trim samples (68 core-minutes)
+and the six drift runs (31) are what the mismatch and drift rows ask for. The levers left are the DAC's steps and
+range ends read inside the trim and drift runs instead of `dacstep` (42 core-minutes), the 2 MHz tone inside the tone
+run instead of `response` (30), and the drift samples at one corner with the other two taken from their sensitivity.
+Each changes what a row reads and needs its own check that the figure moves by less than a tenth of its margin;
+together they reach about 250 core-minutes, still over the budget, so ci_time stays open in signoff/pending with
+its best figure.

@@ -63,18 +63,37 @@ note 53 of the design notes explains them.
 
 ## The drift over more seeds (S1)
 
-`make drift-seeds` runs the drift bench on 20 seeds at ss_hot, ss_cold and ff_cold, about 10 CPU-minutes a seed
-and corner. Its one run so far was stopped after six seeds at ss_hot, because the trim DAC's attenuating capacitor
-was then changed (note 51 of the design notes) and the rest would have described the old DAC. Those six, with the
-old DAC (schematic, integ1 extracted), each trimmed at 27 C and 1.8 V and read at ss_hot:
+`make drift-seeds JOBS=6` ran the drift bench on 20 seeds at ss_hot, ss_cold and ff_cold: 60 runs on commit
+ffd0b12, 96 minutes on 6 cores (schematic, integ1 extracted). Each seed is trimmed with its corner's process at 27 C
+and 1.8 V (the search on the model with that seed's transistor figures, as in the trim bench), and its code is then
+held in a run at the corner's supply and temperature; the offset there is offset_drift's figure. Every run ended;
+none failed. The benches that came after that commit change these decks' solver only, with the same figures.
 
-| seed | code | offset at ss_hot (mV) |
-|---|---|---|
-| 1 | 34 | -0.261 |
-| 2 | 32 | +0.900 |
-| 3 | 33 | +0.296 |
-| 4 | 33 | -0.574 |
-| 5 | 34 | +0.867 |
-| 6 | 31 | +0.182 |
+| seed | ss_hot code | ss_hot offset (mV) | ss_cold code | ss_cold offset (mV) | ff_cold code | ff_cold offset (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 33 | +1.017 | 33 | +1.225 | 33 | +0.938 |
+| 2 | 32 | +0.901 | 32 | +0.942 | 32 | +0.975 |
+| 3 | 33 | +0.209 | 33 | +0.272 | 33 | +0.195 |
+| 4 | 32 | +0.774 | 32 | +1.017 | 32 | +0.690 |
+| 5 | 34 | +0.709 | 34 | +1.147 | 34 | +0.787 |
+| 6 | 31 | +0.264 | 31 | +0.282 | 31 | +0.349 |
+| 7 | 30 | +0.620 | 30 | +0.199 | 30 | +0.613 |
+| 8 | 35 | +0.296 | 35 | +0.471 | 35 | +0.443 |
+| 9 | 31 | -0.093 | 31 | -0.013 | 30 | +1.181 |
+| 10 | 32 | +0.848 | 32 | +1.048 | 32 | +0.761 |
+| 11 | 29 | +1.431 | 29 | +0.992 | 30 | +0.152 |
+| 12 | 31 | -0.092 | 31 | -0.223 | 31 | -0.181 |
+| 13 | 32 | +0.237 | 32 | -0.043 | 32 | +0.193 |
+| 14 | 29 | +1.371 | 29 | +0.980 | 29 | +1.038 |
+| 15 | 30 | +0.459 | 30 | +0.372 | 30 | +0.421 |
+| 16 | 34 | +0.180 | 34 | +0.284 | 34 | +0.393 |
+| 17 | 29 | -0.078 | 29 | -0.305 | 29 | -0.193 |
+| 18 | 33 | +1.261 | 33 | +1.729 | 33 | +1.344 |
+| 19 | 31 | +0.497 | 31 | +0.465 | 31 | +0.416 |
+| 20 | 29 | +0.214 | 29 | -0.159 | 29 | +0.087 |
 
-All six lie within the +/-2 mV of offset_drift. The 60 runs with the present DAC have not been made yet.
+All 60 lie within the +/-2 mV of offset_drift; the worst is +1.729 mV, seed 18 at ss_cold. The change from the
+trimmed offset at 27 C (drift_mv, the corner's offset less the model's trimmed offset) spans -0.13 to +0.14 mV at
+ss_hot, -0.56 to +0.42 mV at ss_cold and -0.23 to +0.19 mV at ff_cold. At the two cold corners it follows the
+seed's offset before trim (a straight-line fit over the 20 seeds: 9.4 % of that offset at ss_cold, 4.1 % at
+ff_cold, 0.8 % at ss_hot), which note 56 of the design notes takes into the drift budget.
