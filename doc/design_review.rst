@@ -80,7 +80,8 @@ medium (a margin or a measurement is wrong), low (a figure is misread or unprove
      - A time table per bench from the CI run; levers taken where a figure moves by less than a tenth of its
        margin.
      - doc/bench-times.md from the CI run.
-     - Unmet: 350 core-minutes and 58.5 minutes on 8 cores in the CI run (doc/bench-times.md); pending as ci_time.
+     - Unmet: 350 core-minutes and 58.5 minutes on 8 cores in the CI run, 442 and 74.8 in a repeat
+       (doc/bench-times.md); pending as ci_time.
    * - R10
      - A 20 MHz clock keeps the SC ratios but not the prefilter: its loading doubles to 3.1 % at tt and 4.0 % at
        ss_hot, and the 200 kHz gain reads -6.397 and -6.492 dB against -6.32 dB.

@@ -36,5 +36,8 @@ a7a5786 took 120 minutes and 748 core-minutes. Between the two, every whole-macr
 from Sparse 1.3 to KLU, and dacstep to a 5 ns largest step with windows 4.5 us after each step (design notes,
 section "CI time"). Not all of the difference is theirs: the earlier run shared the machine with other simulations
 at the lowest priority (nice 19), which the later one did not, and loop and trimdac, whose decks did not change, took
-41 % and 32 % less time in the later run. The design notes, section "CI time", give where the time goes, the
+41 % and 32 % less time in the later run. A second clean-clone run of the same benches (commit 7d0b3c7, which
+changes only documents and the results-table script) gave every figure the same to the last digit and took 74.8
+minutes and 442 core-minutes with the machine to itself (421 core-minutes in the benches, trim 77.6, dacstep 59.4):
+the same work varies by a quarter from run to run here. The design notes, section "CI time", give where the time goes, the
 attempts made and what would meet it.

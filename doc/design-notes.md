@@ -381,7 +381,8 @@ We add no mode pin and no second prefilter, since the 20 MHz rows are stretch ro
 The specification's budget for CI is 200 core-minutes in all, 30 minutes on 8 cores. It is not met. The clean-clone
 run of 2026-12-25 07:29 UTC (commit 68cf8fc, everything in it) took 350 core-minutes and 58.5 minutes on 8 cores
 (`time .ci/run`); the one before it (commit a7a5786) took 748 and 120, partly because other simulations shared the
-machine then (doc/bench-times.md gives both, bench by bench).
+machine then (doc/bench-times.md gives both, bench by bench). A repeat of the same benches (commit 7d0b3c7) took
+442 core-minutes and 74.8 minutes with the same figures: the machine's speed varies by a quarter between runs.
 
 Where it goes. Every bench that holds integ1 simulates its extracted netlist, 766 more capacitors than the schematic,
 and that alone more than doubles a run: `integ` at tt took 160 CPU-seconds with the schematic integ1 and 379 with the
